@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+# ============================================================================
+# size_sweep.py: compressor width sets through the balance bench
+# ============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "bal_csa_static.sp"
+SCHEMATIC = ROOT / "cells" / "udslice_csa_static_x1" / "udslice_csa_static_x1.cdl"
+FIGURES = ("s_rise_ps", "s_fall_ps", "s_mismatch_pct", "co_rise_ps", "co_fall_ps", "co_mismatch_pct")
+
+#                 process  vdd   temp
+CORNERS = {"tt": ("tt",    1.80, 25),
+           "ss": ("ss",    1.60, 100)}
+
+GROUPS = ("wcn", "wcp", "wsn", "wsp", "won", "wop")
+
+#              wcn   wcp   wsn   wsp   won   wop
+CANDIDATES = [(0.42, 0.42, 0.42, 0.42, 0.42, 0.42),
+              (0.42, 0.84, 0.42, 0.84, 0.42, 0.84),
+              (0.42, 1.00, 0.42, 1.00, 0.42, 1.00),
+              (0.50, 0.80, 0.50, 0.80, 0.50, 0.90),
+              (0.42, 1.00, 0.55, 0.84, 0.42, 1.00),
+              (0.42, 1.00, 0.65, 0.84, 0.42, 1.00),
+              (0.42, 1.00, 0.65, 0.70, 0.42, 1.00),
+              (0.42, 1.00, 0.65, 0.84, 0.42, 0.84),
+              (0.42, 1.00, 0.50, 0.88, 0.42, 0.84)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def models(process):
+    """The FET part of one corner of the kit's combined library, which loads in 0.3 s instead of 10 s."""
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set, so the kit's models cannot be found")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    section = re.search(rf"(?ms)^\.lib {process}\s*$(.*?)^\.endl", library.read_text())[1]
+    lines = []
+    for line in section.split("\n"):
+        if line.startswith(".param"):
+            lines.append(line)
+        elif re.match(r"\.include\s+\S*continuous/(parameters_|models_global|models_fet)", line):
+            name = line.split()[1].strip("\"'")
+            lines.append(f".include {library.parent / name}")
+    return lines
+
+
+def sized(widths):
+    """The compressor schematic with its width parameters written out."""
+    return re.sub(r"\{(\w+)\}", lambda match: f"{widths[match[1]]:g}", SCHEMATIC.read_text())
+
+
+def deck(bench, netlist, corner):
+    """A bench made runnable by hand: models and temperature ahead, the corner's supply after."""
+    process, vdd, temp = CORNERS[corner]
+    body = [line for line in bench.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f"* {bench.stem} at {corner}", *models(process), f".temp {temp}", f'.include "{netlist}"',
+                      *body, f".param vdd = {vdd}", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Running and reading
+# ----------------------------------------------------------------------------
+
+def run(text, folder):
+    """Run one deck in batch mode on one thread. Returns ngspice's output."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the PATH") from None
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line]
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed in {folder}: {(errors or [f'exit code {done.returncode}'])[0].strip()}")
+    return output
+
+
+def figures(output, names=FIGURES):
+    """{name: value} for the named lines 'name = number'. A name that is missing or not a number fails."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*(\S+)", output):
+        found.setdefault(match[1].lower(), match[2])
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"the bench output has no {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"the bench output gives {name} = {found[name]!r}, which is not a number") from None
+        if values[name] != values[name]:
+            raise BenchError(f"the bench output gives {name} = nan")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the balance bench on sized copies of the compressor schematic.")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    arguments = parser.parse_args()
+
+    schematic = SCHEMATIC.read_text()
+    counts = {group: schematic.count(f"{{{group}}}") for group in GROUPS}
+    heads = [*GROUPS, "total W", "corner", "S rise", "S fall", "S mism. %", "CO rise", "CO fall", "CO mism. %"]
+    spans = [max(len(head), 5) for head in heads]
+    print("| " + " | ".join(head.ljust(span) for head, span in zip(heads, spans)) + " |")
+    print("|" + "|".join("-" * (span + 2) for span in spans) + "|")
+
+    for sizes in CANDIDATES:
+        widths = dict(zip(GROUPS, sizes))
+        total = sum(counts[group] * width for group, width in widths.items())
+        for corner in arguments.corners:
+            with tempfile.TemporaryDirectory(prefix="size_sweep.") as folder:
+                netlist = Path(folder) / "cells.spice"
+                netlist.write_text(sized(widths))
+                values = figures(run(deck(BENCH, netlist, corner), folder))
+            cells = [*(f"{width:.2f}" for width in sizes), f"{total:.2f}", corner, *(f"{values[name]:.1f}" for name in FIGURES)]
+            print("| " + " | ".join(cell.rjust(span) for cell, span in zip(cells, spans)) + " |", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,6 @@
+[groups]
+wcn = 0.65
+wcp = 1.00
+wsn = 0.42
+wsp = 0.84
+won = 0.50

@@ -1,0 +1,2 @@
+[widths]
+wcn = 0.65

@@ -1,0 +1,8 @@
+[groups]
+wcn = 0.65
+wcp = 1.00
+wsn = 0.42
+wsp = 0.84
+won = 0.50
+wop = 1.00
+wkn = 0.42

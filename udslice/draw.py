@@ -1,0 +1,89 @@
+# ============================================================================
+# draw.py: draw cells from their recipes, record the backend
+# ============================================================================
+
+import argparse
+import csv
+import importlib.util
+import sys
+from pathlib import Path
+
+from . import sizes as sizes_module
+from .frame import ROOT
+from .layout import backend_gdstk
+from .layout.shapes import LayoutError
+
+
+def recipe(cell, cells=ROOT / "cells"):
+    path = Path(cells) / cell / "layout.py"
+    if not path.is_file():
+        raise LayoutError(f"{cell}: no layout recipe at {path}")
+    spec = importlib.util.spec_from_file_location(f"udslice_recipe_{cell}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def cell_sizes(cell, cells=ROOT / "cells"):
+    path = Path(cells) / cell / "sizes.toml"
+    return sizes_module.read(path) if path.is_file() else {}
+
+
+def draw(cell, widths=None, cells=ROOT / "cells"):
+    module = recipe(cell, cells)
+    return module.draw(cell_sizes(cell, cells) if widths is None else widths)
+
+
+def write(drawing, path, backend="auto"):
+    """Write GDS, with PDKMaster where it draws every shape, else gdstk. Returns (backend, reason)."""
+    if backend in ("auto", "pdkmaster"):
+        try:
+            from .layout import backend_pdkmaster
+            backend_pdkmaster.write(drawing, path)
+            return "pdkmaster", ""
+        except ImportError as error:
+            if backend == "pdkmaster":
+                raise
+            reason = f"PDKMaster is not importable ({error})"
+        except backend_pdkmaster.PDKMasterFailure as error:
+            if backend == "pdkmaster":
+                raise
+            reason = f"PDKMaster could not draw it: {error}"
+    else:
+        reason = "gdstk asked for"
+    backend_gdstk.write(drawing, path)
+    return "gdstk", reason
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m udslice.draw")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--report", default="build/report/layout_paths.csv")
+    parser.add_argument("--backend", choices=("auto", "pdkmaster", "gdstk"), default="auto")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    rows = []
+    try:
+        for cell in args.cells:
+            drawing = draw(cell)
+            backend, reason = write(drawing, out / f"{cell}.gds", args.backend)
+            rows.append({"cell": cell, "backend": backend, "reason": reason})
+            print(f"{cell}: {backend}" + (f" ({reason})" if reason else ""))
+    except (LayoutError, sizes_module.SizesError) as error:
+        print(f"udslice.draw: {error}", file=sys.stderr)
+        return 1
+
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    with report.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["cell", "backend", "reason"])
+        writer.writeheader()
+        writer.writerows(rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
