@@ -8,6 +8,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+from . import lef as lef_module
 from . import sizes as sizes_module
 from .frame import ROOT
 from .layout import backend_gdstk
@@ -61,6 +62,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--report", default="build/report/layout_paths.csv")
     parser.add_argument("--backend", choices=("auto", "pdkmaster", "gdstk"), default="auto")
+    parser.add_argument("--lef", help="also write each cell's LEF into this folder")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
@@ -72,7 +74,10 @@ def main(argv=None):
             backend, reason = write(drawing, out / f"{cell}.gds", args.backend)
             rows.append({"cell": cell, "backend": backend, "reason": reason})
             print(f"{cell}: {backend}" + (f" ({reason})" if reason else ""))
-    except (LayoutError, sizes_module.SizesError) as error:
+            if args.lef:
+                lef_module.write(out / f"{cell}.gds", cell, Path(args.lef) / f"{cell}.lef",
+                                 lef_module.parse_pins(recipe(cell).PINS))
+    except (LayoutError, sizes_module.SizesError, lef_module.LefError) as error:
         print(f"udslice.draw: {error}", file=sys.stderr)
         return 1
 

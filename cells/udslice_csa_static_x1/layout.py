@@ -19,6 +19,7 @@ from udslice.layout import parts
 from udslice.layout.shapes import LayoutError
 
 NAME = "udslice_csa_static_x1"
+PINS = "A:input,B:input,C:input,S:output,CO:output,VDD:inout,VSS:inout,VPB:inout,VNB:inout"
 SITES = 17
 
 GROUPS = {

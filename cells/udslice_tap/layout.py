@@ -8,6 +8,7 @@ from udslice.layout import parts
 from udslice.layout.shapes import LayoutError
 
 NAME = "udslice_tap"
+PINS = "VDD:inout,VSS:inout"
 SITES = 2
 
 PTAP = (0.28, 0.78)             # y, in psdm
