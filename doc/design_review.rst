@@ -6,7 +6,8 @@ The plan was reviewed once, before any design work started. Every finding
 was shown with a worked failing case, checked against the kit and the tools
 installed on the machine, and fixed in the plan. This table keeps the
 result, with the test or run that covers each finding. Where that test is
-not written yet, the row says so.
+not written yet, the row says so. Findings made later, while the cells were
+drawn, follow in section 2.
 
 1. Findings
 ===========
@@ -119,8 +120,9 @@ The findings are listed below, most severe first.
      - A fault's build is ``make gds``, which draws only. The cut fails
        ``lvs``, the crossed rail and the SEL swap fail ``logic``, and the
        Table I check is its own command entry.
-     - Signoff ``faults`` with ``csa_inner_node_cut``, built by ``make gds``,
-       which ``lvs`` must catch. Not written yet: the other four faults
+     - Signoff ``faults`` plants ``csa_inner_node_cut``, built by ``make gds``,
+       and ``lvs`` catches it in the whole ``signoff run`` of ``make test``.
+       Not written yet: the other four faults
        (``loop_rise_fall_swap``, ``loop_skew_sign``,
        ``booth_sel0_sel1_swap``, ``dcvs_rail_cross``).
    * - DR-10
@@ -146,3 +148,37 @@ The findings are listed below, most severe first.
        ``tests/test_frame.py`` checks the tap rule in the rule table
        (7.82 um at worst). Not written yet: the tiled column and wider
        arrays through signoff ``drc`` and ``lvs``.
+
+2. Findings during layout
+=========================
+
+The finding below was made by signoff ``abutment`` on the first drawn
+compressor. It changes the frame, so it is kept here with the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-12
+     - high
+     - Every kit hd cell carries hvtp from y = 1.25 to its VDD edge. A slice
+       with plain pfet_01v8 and no hvtp, placed between kit cells so that
+       two kit cells meet only at a corner across the shared VDD rail,
+       leaves their hvtp touching at a point, which fails hvtp.1 and hvtp.2
+       (KLayout). Squares of hvtp on the slice's corners instead leave
+       necks of 0.27 um against the kit's edges.
+     - A slice without hvt PMOS draws a full-width hvtp strip centred on the
+       VDD rail (y = 2.53 to 2.91, overhanging both edges by 0.19 as the
+       nwell does) and a tab at each end down to y = 2.34, so it meets the
+       kit's hvtp over 0.38 um. The strip keeps hvtp.4 (0.18 um) to the
+       PMOS gates, so the PMOS band of such slices ends at y = 2.35 (0.865
+       um per finger). The ``_hvt`` variants keep the band to y = 2.485.
+       The tap cell carries the kit's full hvtp extent.
+     - Signoff ``abutment`` (every pair and flip with kit cells) and
+       ``drc`` in the whole ``signoff run`` of ``make test``.
+

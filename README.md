@@ -45,7 +45,52 @@ signed off only when `signoff run signoff/udslice.toml` ends with the line
 `SIGNOFF PASS`. A last line `SIGNOFF OPEN` means that open items remain.
 They are listed in `signoff/pending`, which `make test` prints.
 
-## 4. Layout backends
+## 4. Cells
+
+The library holds the cells below in this release. Every other cell of the
+plan is listed in `signoff/pending`.
+
+| Cell                    | Function                                   | Size (um)    | Pins                      |
+|-------------------------|--------------------------------------------|--------------|---------------------------|
+| `udslice_tap`           | nwell and substrate tie, row end           | 0.92 x 2.72  | VDD VSS                   |
+| `udslice_csa_static_x1` | 28-transistor static mirror 3:2 compressor | 7.82 x 2.72  | A B C S CO VDD VSS VPB VNB |
+
+Each cell is defined in `cells/NAME/` by its schematic `NAME.cdl`, its
+sizes `sizes.toml` and its layout recipe `layout.py`. The recipe places and
+wires the devices for any widths inside the frame's diffusion bands, and
+rejects a width outside them with an error that names the size group and
+the largest width that fits. `make gds` draws every cell into `build/gds/`.
+
+The compressor places all 28 devices in two diffusion strips (sum stage and
+S inverter, then carry stage and CO inverter), with one poly line for the
+NMOS and PMOS of each column. Because every device may fill its band, the
+poly contacts fit in one row between the bands. Its nets use that row, a
+li1 row above it (C and the internal SB), met1 over the PMOS strip (COB),
+met1 ties of the two internal nodes, and the two in-slice met3 tracks (A on
+y = 1.02, B on y = 1.70). A, B and C have their pins on met3, met3 and li1,
+and S and CO on li1 bars at the two cell ends. In-slice met2 only joins
+those layers and stays 0.325 um clear of the rails.
+
+Slices with plain pfet_01v8 draw an hvtp strip on the VDD rail, so they
+abut the kit's hd cells, whose hvtp reaches their VDD edge. This limits
+their PMOS to 0.865 um per finger (finding DR-12 in
+`doc/design_review.rst`).
+
+## 5. Layout backends
 
 The build report `build/report/layout_paths.csv` records which backend drew
-each cell.
+each cell and why. The draw step tries PDKMaster (with c4m-pdk-sky130)
+first. Its backend draws every rectangle on the kit technology's layer and
+every cut as the kit's own via primitive, and compares the result with the
+gdstk drawing layer by layer before it keeps it. PDKMaster cannot draw the
+layers that the slices need on three counts, so both cells of this release
+are drawn by gdstk:
+
+| Cell                    | Backend | Reason recorded by the build                                       |
+|-------------------------|---------|--------------------------------------------------------------------|
+| `udslice_tap`           | gdstk   | the kit's PDKMaster technology writes tap as difftap on 65/20, not 65/44 |
+| `udslice_csa_static_x1` | gdstk   | the kit's PDKMaster technology has no layer for npc                |
+
+It also places a licon with 0.12 um of diffusion past it where the slices
+use the kit's 0.06 um (licon.5c), and it writes net labels only at the
+centre of a pin shape.
