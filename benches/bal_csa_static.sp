@@ -5,7 +5,6 @@ bal_csa_static: rise and fall balance of udslice_csa_static_x1
 * Delays run from 50% of the input to 50% of the output. Rise and fall are
 * the worst arcs with the output rising and falling, in ps.
 
-.param vdd = 1.8
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -17,41 +16,42 @@ vdd  vdd  0  {vdd}
 * Inputs
 * ----------------------------------------------------------------------------
 * Ideal ramps of 100 ps rail to rail (60 ps from 20% to 80%), one edge every
-* 0.5 ns. ABC walks every edge of the input cube once in each direction, so
-* each input moves S both ways with the other two at every level, and CO
-* both ways wherever it can:
+* 1.0 ns, so that every output settles before the next edge at ss. ABC walks
+* every edge of the input cube once in each direction, so each input moves S
+* both ways with the other two at every level, and CO both ways wherever it
+* can:
 *   000 100 000 010 110 010 000 001 101 001 011 111 101
 *   111 110 100 101 100 110 111 011 010 011 001 000
 
 va  a  0  pwl(0  0
-+  0.50n  0       0.60n  {vdd}
-+  1.00n  {vdd}   1.10n  0
-+  2.00n  0       2.10n  {vdd}
-+  2.50n  {vdd}   2.60n  0
++  1.00n  0       1.10n  {vdd}
++  2.00n  {vdd}   2.10n  0
 +  4.00n  0       4.10n  {vdd}
-+  4.50n  {vdd}   4.60n  0
-+  5.50n  0       5.60n  {vdd}
-+ 10.00n  {vdd}  10.10n  0 )
++  5.00n  {vdd}   5.10n  0
++  8.00n  0       8.10n  {vdd}
++  9.00n  {vdd}   9.10n  0
++  11.00n  0       11.10n  {vdd}
++ 20.00n  {vdd}  20.10n  0 )
 
 vb  b  0  pwl(0  0
-+  1.50n  0       1.60n  {vdd}
-+  3.00n  {vdd}   3.10n  0
-+  5.00n  0       5.10n  {vdd}
++  3.00n  0       3.10n  {vdd}
 +  6.00n  {vdd}   6.10n  0
-+  6.50n  0       6.60n  {vdd}
-+  7.50n  {vdd}   7.60n  0
-+  9.00n  0       9.10n  {vdd}
-+ 11.50n  {vdd}  11.60n  0 )
++  10.00n  0       10.10n  {vdd}
++  12.00n  {vdd}   12.10n  0
++  13.00n  0       13.10n  {vdd}
++  15.00n  {vdd}   15.10n  0
++  18.00n  0       18.10n  {vdd}
++ 23.00n  {vdd}  23.10n  0 )
 
 vc  c  0  pwl(0  0
-+  3.50n  0       3.60n  {vdd}
-+  7.00n  {vdd}   7.10n  0
-+  8.00n  0       8.10n  {vdd}
-+  8.50n  {vdd}   8.60n  0
-+  9.50n  0       9.60n  {vdd}
-+ 10.50n  {vdd}  10.60n  0
-+ 11.00n  0      11.10n  {vdd}
-+ 12.00n  {vdd}  12.10n  0 )
++  7.00n  0       7.10n  {vdd}
++  14.00n  {vdd}   14.10n  0
++  16.00n  0       16.10n  {vdd}
++  17.00n  {vdd}   17.10n  0
++  19.00n  0       19.10n  {vdd}
++ 21.00n  {vdd}  21.10n  0
++ 22.00n  0      22.10n  {vdd}
++ 24.00n  {vdd}  24.10n  0 )
 
 * ----------------------------------------------------------------------------
 * Compressor and its loads
@@ -79,44 +79,44 @@ cwire_co  co  0    0.67f
 * Names give the output, the input and its edge, and the other two inputs in
 * ABC order (s_bf_10: S after B falls with A = 1, C = 0).
 
-.tran 10p 12.5n
+.tran 10p 25n
 
-.meas tran s_ar_00   trig v(a) val={vdd/2} td=0.5n  rise=1  targ v(s)  val={vdd/2} td=0.5n  rise=1
-.meas tran s_af_00   trig v(a) val={vdd/2} td=1.0n  fall=1  targ v(s)  val={vdd/2} td=1.0n  fall=1
-.meas tran s_br_00   trig v(b) val={vdd/2} td=1.5n  rise=1  targ v(s)  val={vdd/2} td=1.5n  rise=1
-.meas tran s_ar_10   trig v(a) val={vdd/2} td=2.0n  rise=1  targ v(s)  val={vdd/2} td=2.0n  fall=1
-.meas tran co_ar_10  trig v(a) val={vdd/2} td=2.0n  rise=1  targ v(co) val={vdd/2} td=2.0n  rise=1
-.meas tran s_af_10   trig v(a) val={vdd/2} td=2.5n  fall=1  targ v(s)  val={vdd/2} td=2.5n  rise=1
-.meas tran co_af_10  trig v(a) val={vdd/2} td=2.5n  fall=1  targ v(co) val={vdd/2} td=2.5n  fall=1
-.meas tran s_bf_00   trig v(b) val={vdd/2} td=3.0n  fall=1  targ v(s)  val={vdd/2} td=3.0n  fall=1
-.meas tran s_cr_00   trig v(c) val={vdd/2} td=3.5n  rise=1  targ v(s)  val={vdd/2} td=3.5n  rise=1
-.meas tran s_ar_01   trig v(a) val={vdd/2} td=4.0n  rise=1  targ v(s)  val={vdd/2} td=4.0n  fall=1
-.meas tran co_ar_01  trig v(a) val={vdd/2} td=4.0n  rise=1  targ v(co) val={vdd/2} td=4.0n  rise=1
-.meas tran s_af_01   trig v(a) val={vdd/2} td=4.5n  fall=1  targ v(s)  val={vdd/2} td=4.5n  rise=1
-.meas tran co_af_01  trig v(a) val={vdd/2} td=4.5n  fall=1  targ v(co) val={vdd/2} td=4.5n  fall=1
-.meas tran s_br_01   trig v(b) val={vdd/2} td=5.0n  rise=1  targ v(s)  val={vdd/2} td=5.0n  fall=1
-.meas tran co_br_01  trig v(b) val={vdd/2} td=5.0n  rise=1  targ v(co) val={vdd/2} td=5.0n  rise=1
-.meas tran s_ar_11   trig v(a) val={vdd/2} td=5.5n  rise=1  targ v(s)  val={vdd/2} td=5.5n  rise=1
-.meas tran s_bf_11   trig v(b) val={vdd/2} td=6.0n  fall=1  targ v(s)  val={vdd/2} td=6.0n  fall=1
-.meas tran s_br_11   trig v(b) val={vdd/2} td=6.5n  rise=1  targ v(s)  val={vdd/2} td=6.5n  rise=1
-.meas tran s_cf_11   trig v(c) val={vdd/2} td=7.0n  fall=1  targ v(s)  val={vdd/2} td=7.0n  fall=1
-.meas tran s_bf_10   trig v(b) val={vdd/2} td=7.5n  fall=1  targ v(s)  val={vdd/2} td=7.5n  rise=1
-.meas tran co_bf_10  trig v(b) val={vdd/2} td=7.5n  fall=1  targ v(co) val={vdd/2} td=7.5n  fall=1
-.meas tran s_cr_10   trig v(c) val={vdd/2} td=8.0n  rise=1  targ v(s)  val={vdd/2} td=8.0n  fall=1
-.meas tran co_cr_10  trig v(c) val={vdd/2} td=8.0n  rise=1  targ v(co) val={vdd/2} td=8.0n  rise=1
-.meas tran s_cf_10   trig v(c) val={vdd/2} td=8.5n  fall=1  targ v(s)  val={vdd/2} td=8.5n  rise=1
-.meas tran co_cf_10  trig v(c) val={vdd/2} td=8.5n  fall=1  targ v(co) val={vdd/2} td=8.5n  fall=1
-.meas tran s_br_10   trig v(b) val={vdd/2} td=9.0n  rise=1  targ v(s)  val={vdd/2} td=9.0n  fall=1
-.meas tran co_br_10  trig v(b) val={vdd/2} td=9.0n  rise=1  targ v(co) val={vdd/2} td=9.0n  rise=1
-.meas tran s_cr_11   trig v(c) val={vdd/2} td=9.5n  rise=1  targ v(s)  val={vdd/2} td=9.5n  rise=1
-.meas tran s_af_11   trig v(a) val={vdd/2} td=10.0n fall=1  targ v(s)  val={vdd/2} td=10.0n fall=1
-.meas tran s_cf_01   trig v(c) val={vdd/2} td=10.5n fall=1  targ v(s)  val={vdd/2} td=10.5n rise=1
-.meas tran co_cf_01  trig v(c) val={vdd/2} td=10.5n fall=1  targ v(co) val={vdd/2} td=10.5n fall=1
-.meas tran s_cr_01   trig v(c) val={vdd/2} td=11.0n rise=1  targ v(s)  val={vdd/2} td=11.0n fall=1
-.meas tran co_cr_01  trig v(c) val={vdd/2} td=11.0n rise=1  targ v(co) val={vdd/2} td=11.0n rise=1
-.meas tran s_bf_01   trig v(b) val={vdd/2} td=11.5n fall=1  targ v(s)  val={vdd/2} td=11.5n rise=1
-.meas tran co_bf_01  trig v(b) val={vdd/2} td=11.5n fall=1  targ v(co) val={vdd/2} td=11.5n fall=1
-.meas tran s_cf_00   trig v(c) val={vdd/2} td=12.0n fall=1  targ v(s)  val={vdd/2} td=12.0n fall=1
+.meas tran s_ar_00   trig v(a) val={vdd/2} td=1.0n  rise=1  targ v(s)  val={vdd/2} td=1.0n  rise=1
+.meas tran s_af_00   trig v(a) val={vdd/2} td=2.0n  fall=1  targ v(s)  val={vdd/2} td=2.0n  fall=1
+.meas tran s_br_00   trig v(b) val={vdd/2} td=3.0n  rise=1  targ v(s)  val={vdd/2} td=3.0n  rise=1
+.meas tran s_ar_10   trig v(a) val={vdd/2} td=4.0n  rise=1  targ v(s)  val={vdd/2} td=4.0n  fall=1
+.meas tran co_ar_10  trig v(a) val={vdd/2} td=4.0n  rise=1  targ v(co) val={vdd/2} td=4.0n  rise=1
+.meas tran s_af_10   trig v(a) val={vdd/2} td=5.0n  fall=1  targ v(s)  val={vdd/2} td=5.0n  rise=1
+.meas tran co_af_10  trig v(a) val={vdd/2} td=5.0n  fall=1  targ v(co) val={vdd/2} td=5.0n  fall=1
+.meas tran s_bf_00   trig v(b) val={vdd/2} td=6.0n  fall=1  targ v(s)  val={vdd/2} td=6.0n  fall=1
+.meas tran s_cr_00   trig v(c) val={vdd/2} td=7.0n  rise=1  targ v(s)  val={vdd/2} td=7.0n  rise=1
+.meas tran s_ar_01   trig v(a) val={vdd/2} td=8.0n  rise=1  targ v(s)  val={vdd/2} td=8.0n  fall=1
+.meas tran co_ar_01  trig v(a) val={vdd/2} td=8.0n  rise=1  targ v(co) val={vdd/2} td=8.0n  rise=1
+.meas tran s_af_01   trig v(a) val={vdd/2} td=9.0n  fall=1  targ v(s)  val={vdd/2} td=9.0n  rise=1
+.meas tran co_af_01  trig v(a) val={vdd/2} td=9.0n  fall=1  targ v(co) val={vdd/2} td=9.0n  fall=1
+.meas tran s_br_01   trig v(b) val={vdd/2} td=10.0n  rise=1  targ v(s)  val={vdd/2} td=10.0n  fall=1
+.meas tran co_br_01  trig v(b) val={vdd/2} td=10.0n  rise=1  targ v(co) val={vdd/2} td=10.0n  rise=1
+.meas tran s_ar_11   trig v(a) val={vdd/2} td=11.0n  rise=1  targ v(s)  val={vdd/2} td=11.0n  rise=1
+.meas tran s_bf_11   trig v(b) val={vdd/2} td=12.0n  fall=1  targ v(s)  val={vdd/2} td=12.0n  fall=1
+.meas tran s_br_11   trig v(b) val={vdd/2} td=13.0n  rise=1  targ v(s)  val={vdd/2} td=13.0n  rise=1
+.meas tran s_cf_11   trig v(c) val={vdd/2} td=14.0n  fall=1  targ v(s)  val={vdd/2} td=14.0n  fall=1
+.meas tran s_bf_10   trig v(b) val={vdd/2} td=15.0n  fall=1  targ v(s)  val={vdd/2} td=15.0n  rise=1
+.meas tran co_bf_10  trig v(b) val={vdd/2} td=15.0n  fall=1  targ v(co) val={vdd/2} td=15.0n  fall=1
+.meas tran s_cr_10   trig v(c) val={vdd/2} td=16.0n  rise=1  targ v(s)  val={vdd/2} td=16.0n  fall=1
+.meas tran co_cr_10  trig v(c) val={vdd/2} td=16.0n  rise=1  targ v(co) val={vdd/2} td=16.0n  rise=1
+.meas tran s_cf_10   trig v(c) val={vdd/2} td=17.0n  fall=1  targ v(s)  val={vdd/2} td=17.0n  rise=1
+.meas tran co_cf_10  trig v(c) val={vdd/2} td=17.0n  fall=1  targ v(co) val={vdd/2} td=17.0n  fall=1
+.meas tran s_br_10   trig v(b) val={vdd/2} td=18.0n  rise=1  targ v(s)  val={vdd/2} td=18.0n  fall=1
+.meas tran co_br_10  trig v(b) val={vdd/2} td=18.0n  rise=1  targ v(co) val={vdd/2} td=18.0n  rise=1
+.meas tran s_cr_11   trig v(c) val={vdd/2} td=19.0n  rise=1  targ v(s)  val={vdd/2} td=19.0n  rise=1
+.meas tran s_af_11   trig v(a) val={vdd/2} td=20.0n fall=1  targ v(s)  val={vdd/2} td=20.0n fall=1
+.meas tran s_cf_01   trig v(c) val={vdd/2} td=21.0n fall=1  targ v(s)  val={vdd/2} td=21.0n rise=1
+.meas tran co_cf_01  trig v(c) val={vdd/2} td=21.0n fall=1  targ v(co) val={vdd/2} td=21.0n fall=1
+.meas tran s_cr_01   trig v(c) val={vdd/2} td=22.0n rise=1  targ v(s)  val={vdd/2} td=22.0n fall=1
+.meas tran co_cr_01  trig v(c) val={vdd/2} td=22.0n rise=1  targ v(co) val={vdd/2} td=22.0n rise=1
+.meas tran s_bf_01   trig v(b) val={vdd/2} td=23.0n fall=1  targ v(s)  val={vdd/2} td=23.0n rise=1
+.meas tran co_bf_01  trig v(b) val={vdd/2} td=23.0n fall=1  targ v(co) val={vdd/2} td=23.0n fall=1
+.meas tran s_cf_00   trig v(c) val={vdd/2} td=24.0n fall=1  targ v(s)  val={vdd/2} td=24.0n fall=1
 
 * ----------------------------------------------------------------------------
 * Worst arcs

@@ -2,6 +2,8 @@
 # ============================================================================
 # size_sweep.py: compressor width sets through the balance bench
 # ============================================================================
+# The sized schematic carries no diffusion areas or wiring, so its delays run
+# well short of the extracted cell's. Use it to rank width sets, not to quote.
 
 import argparse
 import os
@@ -21,16 +23,20 @@ CORNERS = {"tt": ("tt",    1.80, 25),
 
 GROUPS = ("wcn", "wcp", "wsn", "wsp", "won", "wop")
 
-#              wcn   wcp   wsn   wsp   won   wop
-CANDIDATES = [(0.42, 0.42, 0.42, 0.42, 0.42, 0.42),
-              (0.42, 0.84, 0.42, 0.84, 0.42, 0.84),
-              (0.42, 1.00, 0.42, 1.00, 0.42, 1.00),
-              (0.50, 0.80, 0.50, 0.80, 0.50, 0.90),
-              (0.42, 1.00, 0.55, 0.84, 0.42, 1.00),
-              (0.42, 1.00, 0.65, 0.84, 0.42, 1.00),
-              (0.42, 1.00, 0.65, 0.70, 0.42, 1.00),
-              (0.42, 1.00, 0.65, 0.84, 0.42, 0.84),
-              (0.42, 1.00, 0.50, 0.88, 0.42, 0.84)]
+# NMOS 0.42 to 0.65, PMOS 0.42 to 0.865 (rules/frame.toml bands)
+#              wcn    wcp    wsn    wsp    won    wop
+CANDIDATES = [(0.42,  0.42,  0.42,  0.42,  0.42,  0.42),    # all minimum
+              (0.42,  0.55,  0.42,  0.42,  0.42,  0.42),
+              (0.42,  0.60,  0.42,  0.42,  0.42,  0.42),
+              (0.42,  0.62,  0.42,  0.42,  0.42,  0.42),
+              (0.42,  0.61,  0.42,  0.42,  0.46,  0.42),
+              (0.42,  0.63,  0.42,  0.44,  0.42,  0.42),
+              (0.42,  0.70,  0.42,  0.50,  0.42,  0.50),
+              (0.42,  0.78,  0.55,  0.65,  0.46,  0.60),
+              (0.42,  0.865, 0.50,  0.70,  0.42,  0.70),
+              (0.50,  0.865, 0.65,  0.70,  0.50,  0.60),
+              (0.42,  0.865, 0.50,  0.865, 0.42,  0.84),
+              (0.65,  0.865, 0.65,  0.865, 0.65,  0.865)]   # all at the limits
 
 
 class BenchError(RuntimeError):
@@ -134,7 +140,7 @@ def main():
                 netlist = Path(folder) / "cells.spice"
                 netlist.write_text(sized(widths))
                 values = figures(run(deck(BENCH, netlist, corner), folder))
-            cells = [*(f"{width:.2f}" for width in sizes), f"{total:.2f}", corner, *(f"{values[name]:.1f}" for name in FIGURES)]
+            cells = [*(f"{width:.3f}" for width in sizes), f"{total:.3f}", corner, *(f"{values[name]:.1f}" for name in FIGURES)]
             print("| " + " | ".join(cell.rjust(span) for cell, span in zip(cells, spans)) + " |", flush=True)
 
 

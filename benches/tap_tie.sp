@@ -11,7 +11,6 @@ tap_tie: nwell drop of a compressor between two tap columns
 * nwell strip 1.605 um tall (a top row, with no flipped row above to share
 * the well).
 
-.param vdd      = 1.8
 .param rs_nwell = 950       $ ohm/sq, typical nwell in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
 .param span     = 7.82      $ um, farthest diffusion to a tap column
 .param strip    = 1.605     $ um, nwell from y = 1.305 to 2.91
