@@ -69,7 +69,7 @@ def sized(widths):
 
 
 def deck(bench, netlist, corner):
-    """A bench made runnable by hand: models and temperature ahead, the corner's supply after."""
+    """A bench as a plain ngspice deck: models and temperature ahead, the corner's supply after."""
     process, vdd, temp = CORNERS[corner]
     body = [line for line in bench.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
     return "\n".join([f"* {bench.stem} at {corner}", *models(process), f".temp {temp}", f'.include "{netlist}"',

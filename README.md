@@ -94,3 +94,43 @@ are drawn by gdstk:
 It also places a licon with 0.12 um of diffusion past it where the slices
 use the kit's 0.06 um (licon.5c), and it writes net labels only at the
 centre of a pin shape.
+
+## 6. Results
+
+The figures below come from one `make test` run on 2026-12-19 at commit
+"Compressor sizes from the extracted layout" (the balance bench
+`benches/bal_csa_static.sp` on the `signoff extract` netlist, through the
+spec rows of `signoff/udslice.toml`). Widths are those of
+`cells/udslice_csa_static_x1/sizes.toml`.
+
+| Figure           | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) |
+|------------------|-------------------|--------------------|
+| S rise           | 390 ps            | 590 ps             |
+| S fall           | 378 ps            | 561 ps             |
+| S mismatch       | 3.1 %             | 5.0 %              |
+| CO rise          | 266 ps            | 414 ps             |
+| CO fall          | 281 ps            | 401 ps             |
+| CO mismatch      | 5.3 %             | 3.2 %              |
+
+The compressor's slice is 7.82 x 2.72 um (21.27 um2), and the tap cell is
+0.92 x 2.72 um. Each output is loaded with one input of a second compressor
+and its wire, as the bench states.
+
+The recipe was also drawn and run through signoff `drc`, `lvs`, `abutment`
+and `lef` on 2026-12-19 at four width sets in a scratch copy: every group at
+its least width (0.42), every group at its band (0.65 NMOS, 0.865 PMOS), the
+logic stages at 0.42 with the inverters at their band, and the reverse. All
+four passed. These runs are not part of CI.
+
+## 7. Known limits
+
+- The extracted tap has no well node, because Magic takes the ntap and
+  ptap as wires. The tap bench `benches/tap_tie.sp` therefore models the
+  nwell path between two tap columns from the kit's sheet resistance, and a
+  tie missing from the tap's layout would not change its figure. The
+  substrate path is not modelled. Signoff `routed`, which compares every
+  transistor's body in a placed block, is the check that can catch a
+  missing tie, and it is not run yet.
+- `benches/size_sweep.py` simulates the sized schematic, which has no
+  diffusion areas or wiring. Its delays run 40 to 50 % short of the
+  extracted cell's, so it only ranks width sets.
