@@ -5,7 +5,6 @@ bal_csa_static: rise and fall balance of udslice_csa_static_x1
 * Delays run from 50% of the input to 50% of the output. Rise and fall are
 * the worst arcs with the output rising and falling, in ps.
 
-
 * ----------------------------------------------------------------------------
 * Supply
 * ----------------------------------------------------------------------------
@@ -24,34 +23,34 @@ vdd  vdd  0  {vdd}
 *   111 110 100 101 100 110 111 011 010 011 001 000
 
 va  a  0  pwl(0  0
-+  1.00n  0       1.10n  {vdd}
-+  2.00n  {vdd}   2.10n  0
-+  4.00n  0       4.10n  {vdd}
-+  5.00n  {vdd}   5.10n  0
-+  8.00n  0       8.10n  {vdd}
-+  9.00n  {vdd}   9.10n  0
-+  11.00n  0       11.10n  {vdd}
-+ 20.00n  {vdd}  20.10n  0 )
++   1.00n  0         1.10n  {vdd}
++   2.00n  {vdd}     2.10n  0
++   4.00n  0         4.10n  {vdd}
++   5.00n  {vdd}     5.10n  0
++   8.00n  0         8.10n  {vdd}
++   9.00n  {vdd}     9.10n  0
++  11.00n  0        11.10n  {vdd}
++  20.00n  {vdd}    20.10n  0 )
 
 vb  b  0  pwl(0  0
-+  3.00n  0       3.10n  {vdd}
-+  6.00n  {vdd}   6.10n  0
-+  10.00n  0       10.10n  {vdd}
-+  12.00n  {vdd}   12.10n  0
-+  13.00n  0       13.10n  {vdd}
-+  15.00n  {vdd}   15.10n  0
-+  18.00n  0       18.10n  {vdd}
-+ 23.00n  {vdd}  23.10n  0 )
++   3.00n  0         3.10n  {vdd}
++   6.00n  {vdd}     6.10n  0
++  10.00n  0        10.10n  {vdd}
++  12.00n  {vdd}    12.10n  0
++  13.00n  0        13.10n  {vdd}
++  15.00n  {vdd}    15.10n  0
++  18.00n  0        18.10n  {vdd}
++  23.00n  {vdd}    23.10n  0 )
 
 vc  c  0  pwl(0  0
-+  7.00n  0       7.10n  {vdd}
-+  14.00n  {vdd}   14.10n  0
-+  16.00n  0       16.10n  {vdd}
-+  17.00n  {vdd}   17.10n  0
-+  19.00n  0       19.10n  {vdd}
-+ 21.00n  {vdd}  21.10n  0
-+ 22.00n  0      22.10n  {vdd}
-+ 24.00n  {vdd}  24.10n  0 )
++   7.00n  0         7.10n  {vdd}
++  14.00n  {vdd}    14.10n  0
++  16.00n  0        16.10n  {vdd}
++  17.00n  {vdd}    17.10n  0
++  19.00n  0        19.10n  {vdd}
++  21.00n  {vdd}    21.10n  0
++  22.00n  0        22.10n  {vdd}
++  24.00n  {vdd}    24.10n  0 )
 
 * ----------------------------------------------------------------------------
 * Compressor and its loads

@@ -45,40 +45,23 @@ def test_every_group_at_band_draws():
     assert draw.draw(CELL, sizes).rects
 
 
-def test_under_least_width_fails():
+# least width, grid, and garbled or missing sizes
+
+def _set(group, value):
+    return lambda sizes: sizes.__setitem__(group, value)
+
+
+@pytest.mark.parametrize("change, message", [
+    (_set("wsn", 0.415), "wsn .*least width 0.42"),
+    (_set("wcp", 0.5025), "wcp .*off the 0.005 um grid"),
+    (_set("wxn", 0.5), "unknown size group wxn"),
+    (lambda sizes: sizes.pop("won"), "no width for size group won"),
+    (_set("wop", "wide"), "wop .*not a number"),
+])
+def test_bad_sizes_fail(change, message):
     sizes = committed()
-    sizes["wsn"] = 0.415
-    with pytest.raises(LayoutError, match="wsn .*least width 0.42"):
-        draw.draw(CELL, sizes)
-
-
-def test_off_grid_fails():
-    sizes = committed()
-    sizes["wcp"] = 0.5025
-    with pytest.raises(LayoutError, match="wcp .*off the 0.005 um grid"):
-        draw.draw(CELL, sizes)
-
-
-# garbled and missing sizes
-
-def test_unknown_group_fails():
-    sizes = committed()
-    sizes["wxn"] = 0.5
-    with pytest.raises(LayoutError, match="unknown size group wxn"):
-        draw.draw(CELL, sizes)
-
-
-def test_missing_group_fails():
-    sizes = committed()
-    del sizes["won"]
-    with pytest.raises(LayoutError, match="no width for size group won"):
-        draw.draw(CELL, sizes)
-
-
-def test_width_not_number_fails():
-    sizes = committed()
-    sizes["wop"] = "wide"
-    with pytest.raises(LayoutError, match="wop .*not a number"):
+    change(sizes)
+    with pytest.raises(LayoutError, match=message):
         draw.draw(CELL, sizes)
 
 

@@ -70,13 +70,14 @@ def main(argv=None):
     rows = []
     try:
         for cell in args.cells:
-            drawing = draw(cell)
+            module = recipe(cell)
+            drawing = module.draw(cell_sizes(cell))
             backend, reason = write(drawing, out / f"{cell}.gds", args.backend)
             rows.append({"cell": cell, "backend": backend, "reason": reason})
             print(f"{cell}: {backend}" + (f" ({reason})" if reason else ""))
             if args.lef:
                 lef_module.write(out / f"{cell}.gds", cell, Path(args.lef) / f"{cell}.lef",
-                                 lef_module.parse_pins(recipe(cell).PINS))
+                                 lef_module.parse_pins(module.PINS))
     except (LayoutError, sizes_module.SizesError, lef_module.LefError) as error:
         print(f"udslice.draw: {error}", file=sys.stderr)
         return 1
