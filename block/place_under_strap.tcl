@@ -1,14 +1,17 @@
 # ============================================================================
 # place_under_strap.tcl: compressors placed FIRM under met4 power straps
 # ============================================================================
-# Runs after the power grid is built. Each named compressor is placed FIRM
-# in the first row where the whole width of a strap of its net falls inside
-# the slice, clear of the taps, so the grid's rail via stack lands on it.
-# One slice sits under each net, so a stack lands on a VSS and a VDD rail.
+# Runs after the power grid is built. Each named slice is placed FIRM in the
+# first row where the whole width of a strap of its net falls inside the
+# slice, clear of the taps, so the grid's rail via stack lands on it. Each
+# kind of slice sits under one net, and each net has a static and a DCVS
+# slice under it.
 
 set under_strap_targets {
-    row1_bit1 VSS
-    row2_bit2 VDD
+    row1_bit1   VSS
+    row2_bit2   VDD
+    dcvs0_sum   VDD
+    dcvs1_carry VSS
 }
 
 # ----------------------------------------------------------------------------

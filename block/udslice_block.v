@@ -2,7 +2,9 @@
 // udslice_block.v: two-row carry-save adder of udslice compressors
 // ============================================================================
 // The outputs hold a + b + c + d + cin as sum + 2 carry + 16 cout, so carry
-// bit i has the weight of bit i + 1.
+// bit i has the weight of bit i + 1. Beside it, two DCVS compressors add
+// e + f + g over two bits on both rails, the sum of bit 0 feeding the fast
+// input of bit 1 as a column would.
 
 `default_nettype none
 
@@ -12,9 +14,16 @@ module udslice_block (
     input  wire [3:0] c,
     input  wire [3:0] d,
     input  wire       cin,
+    input  wire [1:0] e,
+    input  wire [1:0] f,
+    input  wire       g,
     output wire [3:0] sum,
     output wire [3:0] carry,
-    output wire       cout
+    output wire       cout,
+    output wire       dcvs_sum,
+    output wire       dcvs_sum_n,
+    output wire [1:0] dcvs_carry,
+    output wire [1:0] dcvs_carry_n
 );
 
     wire [3:0] partial_sum;
@@ -31,6 +40,29 @@ module udslice_block (
     udslice_csa_static_x1 row2_bit1 (.A(partial_sum[1]), .B(d[1]), .C(partial_carry[0]), .S(sum[1]), .CO(carry[1]));
     udslice_csa_static_x1 row2_bit2 (.A(partial_sum[2]), .B(d[2]), .C(partial_carry[1]), .S(sum[2]), .CO(carry[2]));
     udslice_csa_static_x1 row2_bit3 (.A(partial_sum[3]), .B(d[3]), .C(partial_carry[2]), .S(sum[3]), .CO(carry[3]));
+
+    // complement rails of the DCVS inputs
+    wire [1:0] e_n, f_n;
+    wire       g_n;
+    wire       bit0_sum, bit0_sum_n;
+
+    sky130_fd_sc_hd__inv_1 invert_e0 (.A(e[0]), .Y(e_n[0]));
+    sky130_fd_sc_hd__inv_1 invert_e1 (.A(e[1]), .Y(e_n[1]));
+    sky130_fd_sc_hd__inv_1 invert_f0 (.A(f[0]), .Y(f_n[0]));
+    sky130_fd_sc_hd__inv_1 invert_f1 (.A(f[1]), .Y(f_n[1]));
+    sky130_fd_sc_hd__inv_1 invert_g  (.A(g),    .Y(g_n));
+
+    // DCVS bit 0: e + f + g
+    udslice_csa_dcvs_sum_x1   dcvs0_sum   (.A(e[0]), .A_N(e_n[0]), .B(f[0]), .B_N(f_n[0]), .C(g), .C_N(g_n),
+                                           .S(bit0_sum), .S_N(bit0_sum_n));
+    udslice_csa_dcvs_carry_x1 dcvs0_carry (.A(e[0]), .A_N(e_n[0]), .B(f[0]), .B_N(f_n[0]), .C(g), .C_N(g_n),
+                                           .CO(dcvs_carry[0]), .CO_N(dcvs_carry_n[0]));
+
+    // DCVS bit 1: e + f + the sum of bit 0, both rails
+    udslice_csa_dcvs_sum_x1   dcvs1_sum   (.A(e[1]), .A_N(e_n[1]), .B(f[1]), .B_N(f_n[1]),
+                                           .C(bit0_sum), .C_N(bit0_sum_n), .S(dcvs_sum), .S_N(dcvs_sum_n));
+    udslice_csa_dcvs_carry_x1 dcvs1_carry (.A(e[1]), .A_N(e_n[1]), .B(f[1]), .B_N(f_n[1]),
+                                           .C(bit0_sum), .C_N(bit0_sum_n), .CO(dcvs_carry[1]), .CO_N(dcvs_carry_n[1]));
 
 endmodule
 

@@ -100,14 +100,14 @@ def point(words, at, previous, what):
     return (coordinates[0], coordinates[1], extension), close + 1
 
 
-def components(words):
+def components(words, cell=CELL):
     """Placed instances of the cell: name, x, y and orientation."""
     placed = []
     for statement in section(words, "COMPONENTS"):
         if len(statement) < 3:
             raise UnderStrapError("COMPONENTS: statement without a name and a master")
         name, master = statement[1], statement[2]
-        if master != CELL:
+        if master != cell:
             continue
         status = next((k for k, word in enumerate(statement) if word in ("PLACED", "FIXED", "COVER")), None)
         if status is None:
@@ -221,9 +221,9 @@ def crossed(box, strap):
     return strap_x0 < x1 and x0 < strap_x1 and strap_y0 <= y0 and y1 <= strap_y1
 
 
-def under_strap(def_path, lef_path):
-    """Compressors crossed by a strap, and the count of placed compressors."""
-    width, height = cell_size(lef_path)
+def under_strap(def_path, lef_path, cell=CELL):
+    """Instances of the cell crossed by a strap, and the count of placed instances."""
+    width, height = cell_size(lef_path, cell)
     try:
         text = Path(def_path).read_text()
     except OSError as error:
@@ -238,7 +238,7 @@ def under_strap(def_path, lef_path):
         raise UnderStrapError(f"{def_path}: UNITS {dbu}")
     cell_width, cell_height = round(width * dbu), round(height * dbu)
 
-    placed = components(words)
+    placed = components(words, cell)
     supply = straps(words)
     hits = []
     for name, x, y, orient in placed:
@@ -251,13 +251,15 @@ def under_strap(def_path, lef_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Fail unless a {CELL} lies under a met4 power strap.")
+    parser = argparse.ArgumentParser(description="Fail unless an instance of the cell lies under a met4 power strap.")
     parser.add_argument("def_path", help="final DEF of the block")
-    parser.add_argument("lef_path", help=f"LEF holding {CELL}")
+    parser.add_argument("lef_path", help="LEF holding the cell")
+    parser.add_argument("--cell", default=CELL, help=f"slice to look for (default {CELL})")
     args = parser.parse_args(argv)
+    cell = args.cell
 
     try:
-        hits, count = under_strap(args.def_path, args.lef_path)
+        hits, count = under_strap(args.def_path, args.lef_path, cell)
     except UnderStrapError as error:
         print(f"under_strap: FAIL: {error}")
         return 1
@@ -266,9 +268,9 @@ def main(argv=None):
         print(f"under_strap: {name} at ({box[0] / dbu:.3f}, {box[1] / dbu:.3f}) "
               f"under the {net} strap x = {strap[0] / dbu:.3f} to {strap[2] / dbu:.3f}")
     if not hits:
-        print(f"under_strap: FAIL: none of {count} {CELL} is crossed by a met4 {' or '.join(STRAP_NETS)} strap")
+        print(f"under_strap: FAIL: none of {count} {cell} is crossed by a met4 {' or '.join(STRAP_NETS)} strap")
         return 1
-    print(f"under_strap: PASS: {len({hit[0] for hit in hits})} of {count} {CELL} under a met4 strap")
+    print(f"under_strap: PASS: {len({hit[0] for hit in hits})} of {count} {cell} under a met4 strap")
     return 0
 
 

@@ -6,8 +6,9 @@ The plan was reviewed once, before any design work started. Every finding
 was shown with a worked failing case, checked against the kit and the tools
 installed on the machine, and fixed in the plan. This table keeps the
 result, with the test or run that covers each finding. Where that test is
-not written yet, the row says so. Findings made later, while the cells were
-drawn, follow in section 2.
+not written yet, the row says so. The finding made while the first cells
+were drawn follows in section 2, and those of the second review, of the
+frame change and the next parts, in section 3.
 
 1. Findings
 ===========
@@ -50,8 +51,9 @@ The findings are listed below, most severe first.
        one compressor under a VSS and one under a VDD met4 strap,
        ``block/under_strap.py`` fails the build unless a strap crosses a
        compressor in the final DEF, and signoff ``routed`` runs DRC and LVS
-       of the block in every CI run. Later row cells join the block when
-       they are drawn.
+       of the block in every CI run. A DCVS sum slice sits under a VDD and a
+       DCVS carry slice under a VSS strap, and the check demands a crossed
+       instance of each slice kind.
    * - DR-03
      - high
      - A Booth mux row needs twelve select lines (SEL0 to SEL5 and their
@@ -73,8 +75,10 @@ The findings are listed below, most severe first.
      - The mux and the DCVS cells state their ``legal`` inputs. The column
        gets a structural Verilog model written from the paper's connection
        rule, not generated from the tiler's list.
-     - Not written yet: signoff ``logic`` on the mux and on the column at tt
-       and ss.
+     - Signoff ``logic`` runs both DCVS slices and the stacked pair with
+       their ``legal`` inputs at tt and ss in every CI run, and the planted
+       ``dcvs_rail_cross`` fails it. Not written yet: ``logic`` on the mux and
+       on the column.
    * - DR-05
      - high
      - With rhobeg = 1.0 on widths in um, COBYLA's second evaluation asks
@@ -127,10 +131,11 @@ The findings are listed below, most severe first.
        ``lvs``, the crossed rail and the SEL swap fail ``logic``, and the
        Table I check is its own command entry.
      - Signoff ``faults`` plants ``csa_inner_node_cut``, built by ``make gds``,
-       and ``lvs`` catches it in the whole ``signoff run`` of ``make test``.
-       Not written yet: the other four faults
-       (``loop_rise_fall_swap``, ``loop_skew_sign``,
-       ``booth_sel0_sel1_swap``, ``dcvs_rail_cross``).
+       which ``lvs`` catches, and ``dcvs_rail_cross``, built by ``make gds
+       cdl`` because it crosses the rails in the schematic too, which
+       ``logic`` catches, in the whole ``signoff run`` of ``make test``. Not
+       written yet: the other three faults (``loop_rise_fall_swap``,
+       ``loop_skew_sign``, ``booth_sel0_sel1_swap``).
    * - DR-10
      - medium
      - An ``_hvt`` slice with hvtp only over its PMOS band (to y = 2.485),
@@ -158,8 +163,10 @@ The findings are listed below, most severe first.
 2. Findings during layout
 =========================
 
-The finding below was made by signoff ``abutment`` on the first drawn
-compressor. It changes the frame, so it is kept here with the others.
+The findings below were made by signoff on drawn cells. DR-12 came from
+``abutment`` on the first compressor and changes the frame. DR-16 came from
+``routed`` on the block with the DCVS slices, and follows the plan's rule
+that a tap closes both ends of every row of slices.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +192,78 @@ compressor. It changes the frame, so it is kept here with the others.
        PMOS gates, so the PMOS band of such slices ends at y = 2.35 (0.865
        um per finger). The ``_hvt`` variants keep the band to y = 2.485.
        The tap cell carries the kit's full hvtp extent.
-     - Signoff ``abutment`` (every pair and flip with kit cells) and
-       ``drc`` in the whole ``signoff run`` of ``make test``.
+     - Signoff ``abutment`` (every pair and flip of the row cells with each
+       other and with kit cells) and ``drc`` in the whole ``signoff run`` of
+       ``make test``, on the static compressor, both DCVS slices and the
+       stacked DCVS pair ``udslice_csa_dcvs_x1``.
+   * - DR-16
+     - high
+     - The hvtp end tab of DR-12 is 0.265 to 0.30 um wide on the drawn
+       slices, narrower than hvtp.1 (0.38 um), and is legal only where a
+       neighbour's hvtp continues it. In the routed block the placer put a
+       static compressor at the right end of a row with nothing beyond, and
+       KLayout reported hvtp.1 there. The stacked DCVS pair with a tap on
+       one side only failed the same way.
+     - ``udslice_tap`` is the flow's endcap as well as its tap cell
+       (``block/tapcell.tcl``), so both ends of every row are taps, and the
+       stacked pair has a tap at both ends of each row. No slice may end a
+       row.
+     - Signoff ``routed`` (DRC of the block) and ``drc`` of
+       ``udslice_csa_dcvs_x1`` in the whole ``signoff run`` of ``make test``.
+
+3. Review of the frame change and the next parts
+================================================
+
+One reviewer read the requirements and the plan after DR-12 and worked the
+next parts at ss on schematic netlists with lumped loads. The findings
+below change the plan of the flip-flop, the finger rule and the
+characterisation budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-13
+     - high
+     - With Q and Q_N taken from the slave's storage nodes, Q falls through
+       the write stack but rises only through the keeper after Q_N has
+       crossed its trip. With a 0.65 um stack and 5 fF on Q, a 0.42 um
+       keeper gives 88 % mismatch and a 0.865 um keeper 21 % with only
+       0.03 V of write margin left.
+     - Output inverters drive Q and Q_N from the storage nodes, the write
+       margin is a fixed floor with its own headroom, and balance is
+       measured on the buffered outputs.
+     - Not written yet: the flip-flop's balance bench ``bal_wpff`` and the
+       write-failure case at stack 0.65 um and keeper 0.90 um.
+   * - DR-14
+     - medium
+     - Equal fingers of at least 0.42 um cannot draw 0.655 to 0.835 um of
+       NMOS, so a loop that moves a group across that gap gets refusals.
+     - The finger count is a fixed property of each size group, and the
+       loop's range of a group of n fingers is 0.42 n to n times the band.
+       The X1 cells use one finger per device.
+     - ``tests/test_recipes.py`` and ``tests/test_recipes_dcvs.py`` draw
+       every one-finger group of the static compressor and both DCVS
+       slices at 0.42 um and at the top of its band, and refuse 0.005 um
+       past either end. Not written yet: the same for the multi-finger
+       groups of the X2 cells.
+   * - DR-15
+     - medium
+     - Items 1 to 5 need about 210 switching edges per table point, and a
+       full sweep of every side state takes 35 CPU-minutes, over the
+       15-minute line of the budget.
+     - Side states are screened at the least and greatest table point and
+       only the slowest are swept. The ``_hvt`` variants get their own
+       budget line, and CI prints the transients and cost of each cell and
+       corner.
+     - ``make lib`` prints the transients and seconds of every cell and
+       corner in every CI run. ``tests/test_char.py`` checks that the
+       screened state does not depend on the order of the states, for a
+       single-ended cell and for a DCVS cell whose rails switch together,
+       and signoff ``arcs`` demands the slowest side state of every arc.
 

@@ -237,7 +237,7 @@ def test_output_must_end_within_ten_percent_of_its_rail(share, settled):
     cell = characterise.Cell.read("test_inverter", CASES / "inverter.spice", TABLE)
     plan = characterise.Plan(cell, TT, TABLE, points=[(0.02, 0.001)])
     rising = next(run for run in plan.sweep_runs if plan.arcs[run.arc].output_edge == "rise")
-    values = [1e-10, 5e-11, -1e-14, -1e-14, share * TT.vdd, -1e-12, -1e-12]
+    values = [1e-10, 5e-11, -1e-14, -1e-14, 0.0, share * TT.vdd, -1e-12, -1e-12]
     if settled:
         assert plan.figures(rising, values)["delay"] == 1e-10
     else:
@@ -257,3 +257,76 @@ def test_pick_that_disagrees_with_the_figures_fails(tmp_path):
         plan.read(changed)
     with pytest.raises(CharError, match="no side state was picked"):
         plan.read(output.replace(picked[0], ""))
+
+
+# ----------------------------------------------------------------------------
+# Complementary input pairs
+# ----------------------------------------------------------------------------
+
+def test_pair_cell_picks_slowest_legal_state_in_either_order(tmp_path):
+    """A rising pulls YB down through C (three high) with B = 0 and past it with B = 1, and A falling
+    pulls YB_N down through C_N with B = 1: the slow state is the other one for each edge."""
+    forward = run(tmp_path / "forward", "test_dcvs_maj")
+    backward = run(tmp_path / "backward", "test_dcvs_maj", reverse_states=True)
+    for one, other in zip(forward["arcs"], backward["arcs"]):
+        assert one["worst_states"] == other["worst_states"]
+        assert one["delay_ns"] == other["delay_ns"]
+    slow = {("Y", "rise"): "B0C1", ("Y", "fall"): "B1C0", ("Y_N", "fall"): "B0C1", ("Y_N", "rise"): "B1C0"}
+    from_a = [arc for arc in forward["arcs"] if arc["pin"] == "A"]
+    assert len(from_a) == 4
+    for arc in from_a:
+        assert set(arc["states"]) == {"B0C1", "B1C0"}
+        expected = slow[(arc["output"], arc["output_edge"])]
+        assert all(state == expected for row in arc["worst_states"] for state in row), arc
+
+
+def test_pair_cell_rails_and_leakage_states(tmp_path):
+    result = run(tmp_path, "test_dcvs_maj", points=[(0.02, 0.001)])
+    assert all(arc["pin"] in ("A", "B", "C") for arc in result["arcs"])
+    whens = [item["when"] for item in result["leakage"]]
+    assert len(whens) == 8 and whens[0] == "!A&A_N&!B&B_N&!C&C_N" and whens[5] == "A&!A_N&!B&B_N&C&!C_N"
+    capacitance = result["capacitance_pf"]
+    assert 10e-3 < capacitance["A_N"]["mean"] < 14e-3
+    assert capacitance["A"]["mean"] < 5e-3 and capacitance["B_N"]["mean"] < 5e-3
+
+
+def test_pair_cell_inverts_each_rail(tmp_path):
+    cell = characterise.Cell.read("test_dcvs_maj", CASES / "dcvs_maj.spice", TABLE)
+    plan = characterise.Plan(cell, TT, TABLE, points=[(0.02, 0.001)])
+    assert plan.nodes()["A_N"] == "in_A_N"
+    run_ = plan.sweep_runs[0]
+    lines = plan.transient(run_)
+    levels = plan.levels(run_)
+    for pin, rail in (("A", "A_N"), ("B", "B_N"), ("C", "C_N")):
+        before, after = levels[pin]
+        assert f"alterparam lo_{rail} = {(1 - before) * TT.vdd:g}" in lines
+        assert f"alterparam hi_{rail} = {(1 - after) * TT.vdd:g}" in lines
+
+
+@pytest.mark.parametrize("complements, message", [
+    ({"D": "D_N"}, "not an input"),
+    ({"A": "B"}, "already another pin"),
+    ({"A": "X_N", "B": "X_N"}, "already another pin"),
+    ({"A": "Y"}, "already another pin"),
+])
+def test_pair_cell_refuses_bad_complements(complements, message):
+    table = json.loads(json.dumps(TABLE))
+    table["cell"]["test_dcvs_maj"]["complements"] = complements
+    with pytest.raises(CharError, match=message):
+        characterise.Cell.read("test_dcvs_maj", CASES / "dcvs_maj.spice", table)
+
+
+def test_liberty_of_a_pair_cell_lists_both_rails(tmp_path):
+    result = json.loads(json.dumps(run(tmp_path, "test_dcvs_maj", points=None)))
+    (tmp_path / "test_dcvs_maj.lef").write_text("MACRO test_dcvs_maj\n  SIZE 3.680 BY 2.720 ;\nEND test_dcvs_maj\n")
+    text = writer.library("test_tt", TT, ["test_dcvs_maj"], {"test_dcvs_maj": result}, TABLE, tmp_path)
+    pins = re.findall(r'(?m)^\s+pin \("(\w+)"\)', text)
+    assert pins == ["A", "A_N", "B", "B_N", "C", "C_N", "Y", "Y_N"]
+
+    # A has a timing and an internal_power group for each output, A_N a timing group with the sense turned
+    assert text.count('related_pin : "A"') == 4 and text.count('related_pin : "A_N"') == 2
+    y = text[text.index('pin ("Y")'):text.index('pin ("Y_N")')]
+    timing = {}
+    for group in y.split("timing () {")[1:]:
+        timing[re.search(r'related_pin : "(\w+)"', group)[1]] = re.search(r'timing_sense : "(\w+)"', group)[1]
+    assert timing["A"] == "positive_unate" and timing["A_N"] == "negative_unate"

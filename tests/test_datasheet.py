@@ -20,6 +20,8 @@ OURS_TT = Path("points") / "tt" / "udslice_csa_static_x1" / "result.json"
 KIT_SS = Path("points") / "ss" / "sky130_fd_sc_hd__fa_1" / "result.json"
 REPORT = Path("signoff") / "report.json"
 VALUES = Path("signoff") / "spec" / "values.csv"
+# the case holds these cells only; the DCVS page is written from the build in every CI run
+CELLS = ["udslice_tap", "udslice_csa_static_x1"]
 
 
 def arguments(folder, out):
@@ -27,7 +29,7 @@ def arguments(folder, out):
             "--report", str(folder / REPORT), "--layout-paths", str(folder / "layout_paths.csv"),
             "--lef", str(folder / "lef"), "--cells-folder", str(folder / "cells"),
             "--config", str(folder / "signoff.toml"), "--kit-lef", str(folder / "kit" / "kit.lef"),
-            "--kit-cdl", str(folder / "kit" / "kit.cdl")]
+            "--kit-cdl", str(folder / "kit" / "kit.cdl"), *CELLS]
 
 
 def generate(folder, out, capsys):
@@ -63,7 +65,7 @@ def pages(tmp_path_factory):
     return {path.stem: path.read_text() for path in out.glob("*.rst")}
 
 
-def test_every_library_cell_has_a_page(pages):
+def test_every_named_cell_has_a_page(pages):
     assert set(pages) == {"udslice_tap", "udslice_csa_static_x1"}
     for page in pages.values():
         words = " ".join(page.split())
@@ -291,3 +293,43 @@ def test_tree_state():
     def missing(command, **options):
         raise FileNotFoundError("git")
     assert "git was not available" in datasheet.tree_state(missing)
+
+
+# ----------------------------------------------------------------------------
+# Differential pairs
+# ----------------------------------------------------------------------------
+
+def pair_result(energies, delays):
+    """A points result with one rising and one falling arc per pin and rail at one point."""
+    arcs = []
+    for (pin, rail), energy in energies.items():
+        for edge, share in (("rise", 1.0), ("fall", 3.0)):
+            arcs.append({"pin": pin, "output": rail, "sense": "positive_unate", "edge": edge,
+                         "delay_ns": [delays[(pin, rail)]], "slew_ns": [0.05], "energy_pj": [energy * share / 2]})
+    return {"path": "probe", "arcs": arcs}
+
+
+def test_pair_energy_by_hand():
+    # each rail's share is the mean of rise and fall: energy * (1 + 3) / 2 / 2 = energy
+    sums = pair_result({("A", "S"): 0.010, ("A", "S_N"): 0.012, ("C", "S"): 0.004, ("C", "S_N"): 0.006},
+                       {key: 0.1 for key in [("A", "S"), ("A", "S_N"), ("C", "S"), ("C", "S_N")]})
+    carries = pair_result({("A", "CO"): 0.020, ("A", "CO_N"): 0.022, ("C", "CO"): 0.008, ("C", "CO_N"): 0.010},
+                          {key: 0.1 for key in [("A", "CO"), ("A", "CO_N"), ("C", "CO"), ("C", "CO_N")]})
+    outputs = {"S": (sums, ("S", "S_N")), "CO": (carries, ("CO", "CO_N"))}
+    expected = ((0.010 + 0.012) + (0.020 + 0.022) + (0.004 + 0.006) + (0.008 + 0.010)) / 4
+    assert datasheet.pair_energy(outputs, ("A", "C"), 0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("slow", ["S", "S_N"])
+def test_pair_delay_takes_the_slower_rail_in_either_order(slow):
+    delays = {("C", "S"): 0.1, ("C", "S_N"): 0.1}
+    delays[("C", slow)] = 0.3
+    result = pair_result({("C", "S"): 0.01, ("C", "S_N"): 0.01}, delays)
+    assert datasheet.pair_delay(result, "C", ("S", "S_N"), 0) == 0.3
+    assert datasheet.pair_delay(result, "C", ("S_N", "S"), 0) == 0.3
+
+
+def test_pair_with_a_missing_rail_fails():
+    result = pair_result({("C", "S"): 0.01}, {("C", "S"): 0.1})
+    with pytest.raises(DatasheetError, match="no arc from C to S_N"):
+        datasheet.pair_delay(result, "C", ("S", "S_N"), 0)

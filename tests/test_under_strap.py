@@ -90,3 +90,21 @@ def test_bad_lef_fails(capsys, lef):
     status, out = run(capsys, "strap_inside_left.def", CASES / lef)
     assert status == 1
     assert "FAIL" in out
+
+
+# ----------------------------------------------------------------------------
+# Cell to look for
+# ----------------------------------------------------------------------------
+
+def test_only_the_named_cell_counts(capsys):
+    lef = str(CASES / "two_kinds.lef")
+    assert under_strap.main([str(CASES / "two_kinds.def"), lef, "--cell", "udslice_csa_dcvs_sum_x1"]) == 0
+    assert "sum_near at (20.000, 8.160)" in capsys.readouterr().out
+    assert under_strap.main([str(CASES / "two_kinds.def"), lef]) == 1
+    assert "FAIL: none of 1 udslice_csa_static_x1" in capsys.readouterr().out
+
+
+def test_cell_missing_from_the_lef_fails(capsys):
+    status = under_strap.main([str(CASES / "two_kinds.def"), str(LEF), "--cell", "udslice_csa_dcvs_sum_x1"])
+    assert status == 1
+    assert "no MACRO udslice_csa_dcvs_sum_x1" in capsys.readouterr().out

@@ -358,3 +358,39 @@ def test_kit_full_adder_paths():
     theirs = {(found[0], *found[1:]) for found in KIT_PATH.findall(blocks[0])}
     assert len(theirs) == 18
     assert ours == theirs
+
+
+# ----------------------------------------------------------------------------
+# Complement rails of differential cells
+# ----------------------------------------------------------------------------
+
+RAIL_PIN = ('        pin ("B") {', '        pin ("A_N") {\n            direction : "input";\n            capacitance : 0.0024;\n'
+            '        }\n        pin ("B") {')
+
+
+def rail_arc(sense, rail="A_N"):
+    return ('            timing () {\n                related_pin : "B";',
+            f'            timing () {{\n                related_pin : "{rail}";\n                timing_sense : "{sense}";\n'
+            '                cell_rise ("del_1_2_2") {\n                    index_1 ("0.04, 0.15");\n'
+            '                    index_2 ("0.0025, 0.012");\n                    values ("0.052, 0.1", "0.06, 0.11");\n'
+            '                }\n                cell_fall ("del_1_2_2") {\n                    index_1 ("0.04, 0.15");\n'
+            '                    index_2 ("0.0025, 0.012");\n                    values ("0.042, 0.08", "0.05, 0.09");\n'
+            '                }\n            }\n            timing () {\n                related_pin : "B";')
+
+
+def test_complement_rail_takes_the_true_pins_states_turned_over(tmp_path):
+    text = verilog.generate(nand2_variant(tmp_path, RAIL_PIN, rail_arc("positive_unate")))["probe_nand2"]
+    assert "    input  A_N;" in text.splitlines()
+    assert specify_lines(text) == ["(A -=> Y) = (0.051, 0.041);", "(A_N +=> Y) = (0.052, 0.042);",
+                                   "(B -=> Y) = (0.055, 0.045);"]
+
+
+def test_complement_rail_with_the_true_pins_sense_fails(tmp_path):
+    with pytest.raises(VerilogError, match=r"probe_nand2 pin Y has no positive_unate arc from A_N, which it needs at B=1"):
+        verilog.generate(nand2_variant(tmp_path, RAIL_PIN, rail_arc("negative_unate")))
+
+
+def test_rail_of_no_input_of_the_function_fails(tmp_path):
+    pin = (RAIL_PIN[0], RAIL_PIN[1].replace('"A_N"', '"D_N"'))
+    with pytest.raises(VerilogError, match=r"has an arc from D_N, on which its function does not depend"):
+        verilog.generate(nand2_variant(tmp_path, pin, rail_arc("positive_unate", "D_N")))

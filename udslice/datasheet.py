@@ -329,7 +329,11 @@ def spec_figures(report_path, report, config_rows, names, corners):
             raise DatasheetError(f"no [[spec]] row {name} in the signoff configuration")
         row = config_rows[name]
         limits = [f"at most {row['max']:g}" if "max" in row else "", f"at least {row['min']:g}" if "min" in row else ""]
-        entry = {"status": items[name]["status"], "limit": ", ".join(text for text in limits if text),
+        # a miss that the pending list holds is printed as such, not as a bare fail
+        status = items[name]["status"]
+        if status == "fail" and items[name].get("pending"):
+            status = "fail, pending"
+        entry = {"status": status, "limit": ", ".join(text for text in limits if text),
                  "unit": row.get("unit", ""), "about": row.get("about", name), "figure": row.get("figure", "")}
         if not entry["limit"]:
             raise DatasheetError(f"the [[spec]] row {name} has no limit")
@@ -500,6 +504,33 @@ COMPRESSOR_PINS = {
 }
 COMPRESSOR_GROUPS = {"carry stage": ("wcn", "wcp"), "sum stage": ("wsn", "wsp"), "output inverters": ("won", "wop")}
 KIT_PINS = {"A": "A", "B": "B", "C": "CIN", "S": "SUM", "CO": "COUT"}
+STATIC_CELL = "udslice_csa_static_x1"
+DCVS_SUM, DCVS_CARRY = "udslice_csa_dcvs_sum_x1", "udslice_csa_dcvs_carry_x1"
+DCVS_INPUTS = ("A", "A_N", "B", "B_N", "C", "C_N")
+DCVS_RAILS = {
+    "A":   ("input", "addend bit, true rail"),
+    "A_N": ("input", "addend bit, complement rail"),
+    "B":   ("input", "addend bit, true rail"),
+    "B_N": ("input", "addend bit, complement rail"),
+    "C":   ("input", "addend bit, true rail, fast input"),
+    "C_N": ("input", "addend bit, complement rail, fast input"),
+    "VDD": ("supply", "power rail, top edge"),
+    "VSS": ("supply", "ground rail, bottom edge"),
+    "VPB": ("body", "nwell, tied by udslice_tap"),
+    "VNB": ("body", "substrate, tied by udslice_tap"),
+}
+DCVS_SLICES = {
+    DCVS_SUM: {"outputs": {"S": ("output", "sum, A ^ B ^ C"), "S_N": ("output", "complement of S")},
+               "tree": "a differential XOR3 tree",
+               "rows": {"csa_dcvs_s_mismatch": "rise/fall mismatch of S and S_N",
+                        "csa_dcvs_s_skew": "skew of S against S_N"}},
+    DCVS_CARRY: {"outputs": {"CO": ("output", "carry, majority of A, B and C"),
+                             "CO_N": ("output", "complement of CO")},
+                 "tree": "a differential majority tree",
+                 "rows": {"csa_dcvs_co_mismatch": "rise/fall mismatch of CO and CO_N",
+                          "csa_dcvs_co_skew": "skew of CO against CO_N"}},
+}
+DCVS_GROUPS = {"wtn": "NMOS tree", "wlp": "cross-coupled PMOS loads", "won": "output NMOS", "wop": "output PMOS"}
 TAP_PINS = {"VDD": ("supply", "power rail, tied to the nwell"), "VSS": ("supply", "ground rail, tied to the substrate")}
 
 
@@ -564,6 +595,57 @@ def source_section(inputs, number_of, items):
     return lines
 
 
+def timing_section(inputs, name, pins, outputs):
+    corners = list(inputs.corners)
+    cells = inputs.cells(name)
+    lines = heading("4. Timing and energy", "=")
+    lines += paragraph(
+        f"The figures below are read from the Liberty at two of its grid points: {points_text(inputs.points)}. "
+        "Delay and output slew are the worse of the rising and falling output over both senses of an arc, and "
+        "energy is the mean internal energy of the rising and falling output. Delays and slews are in ps and "
+        "energies in fJ.")
+    header = ["Arc", "Point"] + [f"{corner} {figure}" for corner in corners for figure in ("delay", "slew", "energy")]
+    rows = []
+    for output in outputs:
+        for pin in pins:
+            for point_name, slew, load in inputs.points:
+                row = [f"{pin} to {output}", point_name]
+                for corner in corners:
+                    figures = liberty_arc(inputs.libraries[corner], cells[corner], pin, output, slew, load)
+                    row += [number(figures["delay"] * 1e3), number(figures["slew"] * 1e3),
+                            number(figures["energy"] * 1e3)]
+                rows.append(row)
+    return lines + table(header, rows)
+
+
+def leakage_section(inputs, name):
+    cells = inputs.cells(name)
+    rows, count_of = [], set()
+    for corner in inputs.corners:
+        states = liberty_leakage(inputs.libraries[corner], cells[corner])
+        count_of.add(len(states))
+        rows.append((corner, *(number(value * 1e3) for value in spread(states))))
+    lines = heading("5. Leakage", "=")
+    lines += paragraph(f"Leakage over all {' or '.join(map(str, sorted(count_of)))} input states of the Liberty "
+                       "is given below in pW.")
+    return lines + table(("Corner", "Mean", "Least", "Greatest"), rows)
+
+
+def balance_section(inputs, rows_wanted, loads_and_figures, labels=None):
+    corners = list(inputs.corners)
+    balance = spec_figures(inputs.sources.report, inputs.report, inputs.config_rows, rows_wanted, corners)
+    bench = balance[rows_wanted[0]]["figure"].split(".")[0]
+    lines = heading("6. Balance", "=")
+    lines += paragraph(
+        f"The independent bench ``benches/{bench}.sp`` walks every edge of the input cube on the ``signoff "
+        f"extract`` netlist, {loads_and_figures} The rows are those of the specification.")
+    labels = labels or {}
+    rows = [(f"{labels.get(name, entry['about'].split(',')[0])} ({entry['unit']})",
+             *(number(entry[corner]) for corner in corners), entry["limit"], entry["status"])
+            for name, entry in balance.items()]
+    return lines + table(("Figure", *corners, "Limit", "Status"), rows)
+
+
 def compressor_page(inputs, name):
     sources = inputs.sources
     corners = list(inputs.corners)
@@ -612,50 +694,11 @@ def compressor_page(inputs, name):
         f"({device_text(devices)}). The layout was drawn by {backend}, for the reason that the draw step "
         f'recorded: "{reason}".')
 
-    # timing and energy
-    lines += heading("4. Timing and energy", "=")
-    lines += paragraph(
-        f"The figures below are read from the Liberty at two of its grid points: {points_text(inputs.points)}. "
-        "Delay and output slew are the worse of the rising and falling output over both senses of an arc, and "
-        "energy is the mean internal energy of the rising and falling output. Delays and slews are in ps and "
-        "energies in fJ.")
-    header = ["Arc", "Point"] + [f"{corner} {figure}" for corner in corners for figure in ("delay", "slew", "energy")]
-    rows = []
-    for output in outputs:
-        for pin in ours:
-            for point_name, slew, load in inputs.points:
-                row = [f"{pin} to {output}", point_name]
-                for corner in corners:
-                    figures = liberty_arc(inputs.libraries[corner], cells[corner], pin, output, slew, load)
-                    row += [number(figures["delay"] * 1e3), number(figures["slew"] * 1e3),
-                            number(figures["energy"] * 1e3)]
-                rows.append(row)
-    lines += table(header, rows)
-
-    # leakage
-    lines += heading("5. Leakage", "=")
-    rows, count_of = [], set()
-    for corner in corners:
-        states = liberty_leakage(inputs.libraries[corner], cells[corner])
-        count_of.add(len(states))
-        rows.append((corner, *(number(value * 1e3) for value in spread(states))))
-    lines += paragraph(f"Leakage over all {' or '.join(map(str, sorted(count_of)))} input states of the Liberty "
-                       "is given below in pW.")
-    lines += table(("Corner", "Mean", "Least", "Greatest"), rows)
-
-    # balance
-    rows_wanted = ("csa_static_s_mismatch", "csa_static_co_mismatch")
-    balance = spec_figures(sources.report, inputs.report, inputs.config_rows, rows_wanted, corners)
-    bench = balance[rows_wanted[0]]["figure"].split(".")[0]
-    lines += heading("6. Balance", "=")
-    lines += paragraph(
-        f"The independent bench ``benches/{bench}.sp`` walks every edge of the input cube on the ``signoff "
-        "extract`` netlist, with each output loaded by one input of a second compressor and its wire. Mismatch "
-        "is the difference of the worst rising and worst falling delay over their mean. The rows are those of "
-        "the specification.")
-    rows = [(f"{entry['about'].split(',')[0]} ({entry['unit']})", *(number(entry[corner]) for corner in corners),
-             entry["limit"], entry["status"]) for entry in balance.values()]
-    lines += table(("Figure", *corners, "Limit", "Status"), rows)
+    lines += timing_section(inputs, name, ours, outputs)
+    lines += leakage_section(inputs, name)
+    lines += balance_section(inputs, ("csa_static_s_mismatch", "csa_static_co_mismatch"),
+                             "with each output loaded by one input of a second compressor and its wire. Mismatch "
+                             "is the difference of the worst rising and worst falling delay over their mean.")
 
     # comparison with the kit
     kit_inputs = [KIT_PINS[pin] for pin in ours]
@@ -732,6 +775,202 @@ def compressor_page(inputs, name):
     return lines
 
 
+def dcvs_page(inputs, name):
+    sources = inputs.sources
+    corners = list(inputs.corners)
+    slice_ = DCVS_SLICES[name]
+    outputs = list(slice_["outputs"])
+    other = DCVS_CARRY if name == DCVS_SUM else DCVS_SUM
+    lines = heading(name, "=", over=True)
+
+    # design
+    folder = Path(sources.cells) / name
+    try:
+        widths = sizes.read(folder / "sizes.toml")
+    except SizesError as error:
+        raise DatasheetError(str(error)) from None
+    if set(widths) != set(DCVS_GROUPS):
+        raise DatasheetError(f"{folder / 'sizes.toml'}: groups {', '.join(sorted(widths))}, "
+                             f"the page describes {', '.join(DCVS_GROUPS)}")
+    devices = transistors(folder / f"{name}.cdl", name)
+    count = sum(devices.values())
+    width_text = ", ".join(f"{sizes.width_text(checked(widths[group], f'width {group}', folder / 'sizes.toml'))} um "
+                           f"for the {use}" for group, use in DCVS_GROUPS.items())
+    lines += heading("1. Design", "=")
+    lines += paragraph(
+        f"{name} is one of the two slices of the differential cascode voltage switch (DCVS) compressor, the "
+        f"rival of {STATIC_CELL} and of the compressor of {PAPER}. It takes A, B and C on both rails and holds "
+        f"{slice_['tree']} of {devices.get('nfet_01v8', 0) - 2} NMOS with C at the top, next to the outputs. "
+        "The tree pulls one of two nodes low against a pair of cross-coupled PMOS loads, and an inverter on each "
+        f"node drives {' and '.join(outputs)}. The slice is stacked with {other}, which takes the same inputs. "
+        f"Every device has one finger of L = 0.15 um. The widths are {width_text}.")
+
+    # pins
+    lines += heading("2. Pins", "=")
+    lines += paragraph("The cell has the pins below. Capacitance is the tt Liberty's mean of the rising and "
+                       "falling input. Each pair of rails must be driven complementary, and the two rails of a "
+                       "pair switch together.")
+    lines += table(("Pin", "Direction", "Function or use", "Capacitance (fF)"),
+                   pin_rows(inputs, name, {**{pin: DCVS_RAILS[pin] for pin in DCVS_INPUTS}, **slice_["outputs"],
+                                           **{pin: DCVS_RAILS[pin] for pin in ("VDD", "VSS", "VPB", "VNB")}}))
+
+    # frame
+    sizes_of = {cell: lef_size(Path(sources.lef) / f"{cell}.lef", cell) for cell in (DCVS_SUM, DCVS_CARRY)}
+    width, height = sizes_of[name]
+    pair_area = sum(w * h for w, h in sizes_of.values())
+    backend, reason = layout_backend(sources.layout_paths, name)
+    pitch, row = inputs.frame["frame"].number("bit_pitch"), inputs.frame["frame"].number("height")
+    if abs(width - pitch) > 1e-6 or abs(height - row) > 1e-6:
+        raise DatasheetError(f"{Path(sources.lef) / f'{name}.lef'}: {name} is {width:g} by {height:g} um, "
+                             f"not the frame's {pitch:g} by {row:g} um")
+    pair_devices = transistors(Path(sources.cells) / other / f"{other}.cdl", other) + devices
+    lines += heading("3. Frame and area", "=")
+    lines += paragraph(
+        f"The cell is one bit pitch wide and one unithd row tall, {width:.2f} by {height:.2f} um "
+        f"({width * height:.2f} um2), so it abuts sky130_fd_sc_hd cells. It contains {count} transistors "
+        f"({device_text(devices)}). The whole compressor takes both slices, {pair_area:.2f} um2 and "
+        f"{sum(pair_devices.values())} transistors, with the sum slice flipped over the carry slice so that "
+        f"they share the VDD rail. The layout was drawn by {backend}, for the reason that the draw step "
+        f'recorded: "{reason}".')
+
+    lines += timing_section(inputs, name, ("A", "B", "C"), outputs)
+    lines += leakage_section(inputs, name)
+    lines += balance_section(
+        inputs, tuple(slice_["rows"]),
+        "with both slices driven together and each output rail loaded by one input rail of a second "
+        "compressor (both of its slices) and its wire. Mismatch is the difference of the worst rising and worst "
+        "falling delay over their mean, the worse of the true and complement output. Skew is the largest "
+        "difference between the true and complement output's delay over the edges that switch them, over the "
+        "mean of their worst rising and falling delays.", slice_["rows"])
+    lines += dcvs_comparison(inputs)
+
+    lines += source_section(inputs, 8, [
+        f"Timing, energy, leakage, capacitance: ``make lib``, {listed(inputs.liberty_files())}.",
+        f"Comparison: ``make compare``, {shown(Path(sources.points) / 'CORNER' / 'CELL' / 'result.json')} "
+        f"for {' and '.join(corners)} and all four cells.",
+        f"Balance and skew: {report_run(inputs.report)}, {listed(report_files(sources.report))}.",
+        f"Size: ``make lef``, {listed([Path(sources.lef) / f'{cell}.lef' for cell in (DCVS_SUM, DCVS_CARRY)])}.",
+        f"Transistors and widths: {listed([folder / f'{name}.cdl', folder / 'sizes.toml'])}.",
+        f"The kit's size and transistors: {listed([sources.kit_lef, sources.kit_cdl])}.",
+        f"Layout backend: ``make gds``, {listed([sources.layout_paths])}.",
+    ])
+    return lines
+
+
+def pair_delay(result, pin, rails, k):
+    """The worse of a differential output's two rails, from pin at point k."""
+    return max(result_arc(result, pin, rail, k)["delay"] for rail in rails)
+
+
+def pair_energy(outputs, pins, k):
+    """Energy per transition of a differential cell, each pair of rails counted as one output.
+
+    outputs maps each output to (result, its two rails). An edge's energy is shared among the rails it
+    moves, so the two shares of a pair add up to what the edge costs that output.
+    """
+    shares = [sum(result_arc(result, pin, rail, k)["energy"] for rail in rails)
+              for pin in pins for result, rails in outputs.values()]
+    return sum(shares) / len(shares)
+
+
+def dcvs_comparison(inputs):
+    """Section 7: the DCVS compressor (both slices) beside the static one and the kit's full adder."""
+    sources = inputs.sources
+    corners = list(inputs.corners)
+    static_pins, static_outputs = ("A", "B", "C"), ("S", "CO")
+    kit_inputs = [KIT_PINS[pin] for pin in static_pins]
+    kit_outputs = [KIT_PINS[pin] for pin in static_outputs]
+    results = {}
+    for corner in corners:
+        for cell, outputs in ((DCVS_SUM, ("S", "S_N")), (DCVS_CARRY, ("CO", "CO_N"))):
+            results[(corner, cell)] = read_result(sources.points, corner, cell, inputs.points, DCVS_INPUTS, ())
+            for output in outputs:
+                for pin in static_pins:
+                    result_arc(results[(corner, cell)], pin, output, 0)
+        results[(corner, STATIC_CELL)] = read_result(sources.points, corner, STATIC_CELL, inputs.points,
+                                                     static_pins, static_outputs)
+        results[(corner, KIT_CELL)] = read_result(sources.points, corner, KIT_CELL, inputs.points, kit_inputs,
+                                                  kit_outputs)
+    rails = {"S": (DCVS_SUM, ("S", "S_N")), "CO": (DCVS_CARRY, ("CO", "CO_N"))}
+
+    def delay(pin, output, k):
+        def figure(corner, kind):
+            if kind == "dcvs":
+                cell, pair = rails[output]
+                return pair_delay(results[(corner, cell)], pin, pair, k)
+            if kind == "static":
+                return result_arc(results[(corner, STATIC_CELL)], pin, output, k)["delay"]
+            return result_arc(results[(corner, KIT_CELL)], KIT_PINS[pin], KIT_PINS[output], k)["delay"]
+        return lambda corner, kind: number(figure(corner, kind) * 1e3)
+
+    def energy(k):
+        def figure(corner, kind):
+            if kind == "dcvs":
+                return pair_energy({output: (results[(corner, cell)], pair) for output, (cell, pair) in rails.items()},
+                                   static_pins, k)
+            if kind == "static":
+                return energy_per_transition(results[(corner, STATIC_CELL)], static_pins, static_outputs, k)
+            return energy_per_transition(results[(corner, KIT_CELL)], kit_inputs, kit_outputs, k)
+        return lambda corner, kind: number(figure(corner, kind) * 1e3)
+
+    def capacitance(corner, kind):
+        if kind == "dcvs":
+            both = {pin: sum(results[(corner, cell)]["capacitance"][pin] for cell in (DCVS_SUM, DCVS_CARRY))
+                    for pin in DCVS_INPUTS}
+            pin = greatest_pin(both, DCVS_INPUTS)
+            return f"{number(both[pin] * 1e3)} ({pin})"
+        cell, pins = (STATIC_CELL, static_pins) if kind == "static" else (KIT_CELL, kit_inputs)
+        pin = greatest_pin(results[(corner, cell)]["capacitance"], pins)
+        return f"{number(results[(corner, cell)]['capacitance'][pin] * 1e3)} ({pin})"
+
+    def leakage(corner, kind):
+        cells = {"dcvs": (DCVS_SUM, DCVS_CARRY), "static": (STATIC_CELL,), "kit": (KIT_CELL,)}[kind]
+        return number(sum(spread(results[(corner, cell)]["leakage"])[0] for cell in cells) * 1e3)
+
+    kinds = ("dcvs", "static", "kit")
+
+    def row(label, figure):
+        return (label, *(figure(corner, kind) for corner in corners for kind in kinds))
+
+    rows = []
+    for pin, output in (("C", "S"), ("A", "CO")):
+        for k, (point_name, _, _) in enumerate(inputs.points):
+            rows.append(row(f"{pin} to {output} delay, {point_name} (ps)", delay(pin, output, k)))
+    for k, (point_name, _, _) in enumerate(inputs.points):
+        rows.append(row(f"Energy per transition, {point_name} (fJ)", energy(k)))
+    rows.append(row("Greatest input capacitance (fF)", capacitance))
+    rows.append(row("Mean leakage (pW)", leakage))
+
+    areas = {STATIC_CELL: lef_size(Path(sources.lef) / f"{STATIC_CELL}.lef", STATIC_CELL),
+             KIT_CELL: lef_size(sources.kit_lef, KIT_CELL)}
+    pair = sum(w * h for w, h in (lef_size(Path(sources.lef) / f"{cell}.lef", cell) for cell in (DCVS_SUM, DCVS_CARRY)))
+    def count(path, cell):
+        return sum(transistors(path, cell).values())
+
+    devices = {"dcvs": sum(count(Path(sources.cells) / cell / f"{cell}.cdl", cell) for cell in (DCVS_SUM, DCVS_CARRY)),
+               "static": count(Path(sources.cells) / STATIC_CELL / f"{STATIC_CELL}.cdl", STATIC_CELL),
+               "kit": count(sources.kit_cdl, KIT_CELL)}
+    lines = heading(f"7. Comparison with {STATIC_CELL} and {KIT_CELL}", "=")
+    lines += paragraph(
+        "The DCVS compressor (both slices), the static compressor and the kit's full adder were measured by the "
+        "same characteriser at the datasheet points, each on its own ``signoff extract`` netlist, with the kit's "
+        "CIN, SUM and COUT taken as C, S and CO. Delays are the worst over edges and senses, and for the DCVS "
+        "compressor the worse of the true and complement output. Energy per transition is the internal energy "
+        "of section 4 averaged over the six input-to-output pairs, where the two rails of a DCVS output count as "
+        "one output, so that their shares of an edge add up. Capacitance and leakage of the DCVS compressor add "
+        "both slices. The Liberty comes from a separate run over the whole grid, so it can differ slightly from "
+        "these columns.")
+    lines += table(("Figure", *(f"{label} {corner}" for corner in corners for label in ("DCVS", "static", "fa_1"))),
+                   rows)
+    lines += paragraph(
+        f"The DCVS compressor takes {pair:.2f} um2 and {devices['dcvs']} transistors, the static compressor "
+        f"{areas[STATIC_CELL][0] * areas[STATIC_CELL][1]:.2f} um2 and {devices['static']}, and the kit's cell "
+        f"{areas[KIT_CELL][0] * areas[KIT_CELL][1]:.2f} um2 and {devices['kit']}. The kit's PMOS are "
+        "pfet_01v8_hvt and ours plain pfet_01v8, so the leakage is not like for like. The pfet_01v8_hvt variants "
+        "are not built yet.")
+    return lines
+
+
 def tap_page(inputs, name):
     sources = inputs.sources
     corners = list(inputs.corners)
@@ -789,7 +1028,8 @@ def tap_page(inputs, name):
     return lines
 
 
-PAGES = {"udslice_tap": tap_page, "udslice_csa_static_x1": compressor_page}
+PAGES = {"udslice_tap": tap_page, "udslice_csa_static_x1": compressor_page, DCVS_SUM: dcvs_page,
+         DCVS_CARRY: dcvs_page}
 
 
 def pages(sources, names=None):

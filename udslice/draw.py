@@ -8,6 +8,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+from . import array as array_module
 from . import lef as lef_module
 from . import sizes as sizes_module
 from .frame import ROOT
@@ -68,8 +69,9 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     rows = []
+    arrays = [cell for cell in args.cells if array_module.is_array(cell)]
     try:
-        for cell in args.cells:
+        for cell in [cell for cell in args.cells if cell not in arrays]:
             module = recipe(cell)
             drawing = module.draw(cell_sizes(cell))
             backend, reason = write(drawing, out / f"{cell}.gds", args.backend)
@@ -78,6 +80,14 @@ def main(argv=None):
             if args.lef:
                 lef_module.write(out / f"{cell}.gds", cell, Path(args.lef) / f"{cell}.lef",
                                  lef_module.parse_pins(module.PINS))
+
+        # arrays of drawn cells, after their members
+        for cell in arrays:
+            gds, pins = array_module.compose(cell, out)
+            rows.append({"cell": cell, "backend": "gdstk", "reason": "array of drawn cells"})
+            print(f"{cell}: array of drawn cells")
+            if args.lef:
+                lef_module.write(gds, cell, Path(args.lef) / f"{cell}.lef", lef_module.parse_pins(pins), block=True)
     except (LayoutError, sizes_module.SizesError, lef_module.LefError) as error:
         print(f"udslice.draw: {error}", file=sys.stderr)
         return 1

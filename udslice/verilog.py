@@ -40,7 +40,9 @@ class VerilogError(ValueError):
 # each side state in which it switches the output, written +=> with the
 # positive_unate arc's delays where the output follows the input and -=>
 # with the negative_unate arc's delays where it inverts it. An input with a
-# single such state gets a plain path without its condition.
+# single such state gets a plain path without its condition. A differential
+# cell's complement rail X_N of an input X has no place in the function, so
+# its paths take X's side states with the sense turned over.
 
 def number_text(value):
     text = f"{value:.12f}".rstrip("0").rstrip(".")
@@ -60,10 +62,18 @@ def arc_delays(timing, point, unit_ns, what):
     return f"({delays[0]}, {delays[1]})"
 
 
+def rail_of(name, support, order):
+    """The true input whose complement rail name is, or None."""
+    if name.endswith("_N") and name[:-2] in support and name in order:
+        return name[:-2]
+    return None
+
+
 def output_paths(cell, pin, function, order, point, unit_ns):
     """[(condition, path, delays)] of one output, in input order then side state."""
     what = f"{cell.name} pin {pin.name}"
     support = function.support(order)
+    rails = {name: rail_of(name, support, order) for name in order if rail_of(name, support, order)}
 
     # arcs by related pin and sense
     arcs = {}
@@ -79,7 +89,7 @@ def output_paths(cell, pin, function, order, point, unit_ns):
         if not related_pins:
             raise VerilogError(f"{where}: {what} has an arc with no related_pin")
         for related in related_pins:
-            if related not in support:
+            if related not in support and related not in rails:
                 raise VerilogError(f"{where}: {what} has an arc from {related}, on which its function does not depend")
             if (related, timing.sense) in arcs:
                 raise VerilogError(f"{where}: {what} has two {timing.sense} arcs from {related}")
@@ -87,15 +97,20 @@ def output_paths(cell, pin, function, order, point, unit_ns):
 
     # one path per sensitising side state, timed by the arc of its sense
     paths, used = [], set()
-    for related in support:
-        others = [name for name in support if name != related]
+    turned = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    drivers = [name for name in order if name in support or (name in rails and any(key[0] == name for key in arcs))]
+    for related in drivers:
+        true = rails.get(related, related)
+        others = [name for name in support if name != true]
         states = []
         for levels in itertools.product((0, 1), repeat=len(others)):
             state = dict(zip(others, levels))
-            low, high = function.evaluate({**state, related: 0}), function.evaluate({**state, related: 1})
+            low, high = function.evaluate({**state, true: 0}), function.evaluate({**state, true: 1})
             if low == high:
                 continue
             sense = "positive_unate" if high else "negative_unate"
+            if related in rails:
+                sense = turned[sense]
             key = (related, sense) if (related, sense) in arcs else (related, "non_unate")
             if key not in arcs:
                 shown = " ".join(f"{name}={level}" for name, level in state.items())

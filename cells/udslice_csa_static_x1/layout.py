@@ -16,7 +16,6 @@
 # contact over the rail region or the strip break between them.
 
 from udslice.layout import parts
-from udslice.layout.shapes import LayoutError
 
 NAME = "udslice_csa_static_x1"
 PINS = "A:input,B:input,C:input,S:output,CO:output,VDD:inout,VSS:inout,VPB:inout,VNB:inout"
@@ -95,14 +94,7 @@ ROUTES = {"SB": "li", "C": "li", "COB": "high", "A": "m3a", "B": "m3b"}
 
 
 def widths(sizes):
-    for group in GROUPS:
-        if group not in sizes:
-            raise LayoutError(f"{NAME}: no width for size group {group} ({GROUPS[group]})")
-    for group in sizes:
-        if group not in GROUPS:
-            raise LayoutError(f"{NAME}: unknown size group {group}")
-    for group, description in GROUPS.items():
-        parts.check_width(f"{NAME} {group} ({description})", group[-1], sizes[group])
+    parts.check_groups(NAME, GROUPS, sizes)
     return {stage: (sizes[f"w{stage}n"], sizes[f"w{stage}p"]) for stage in "cso"}
 
 

@@ -7,7 +7,7 @@ import math
 import re
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..frame import ROOT
@@ -52,12 +52,33 @@ class Cell:
     inputs: list
     outputs: dict
     supplies: dict
+    complements: dict = field(default_factory=dict)   # true input: its complement rail
 
     @classmethod
     def read(cls, name, netlist, table):
         entry = description(name, table)
-        return cls(name, Path(netlist), list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
-                   dict(entry["supplies"]))
+        cell = cls(name, Path(netlist), list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
+                   dict(entry["supplies"]), dict(entry.get("complements", {})))
+        rails = list(cell.complements.values())
+        for pin, rail in cell.complements.items():
+            if pin not in cell.inputs:
+                raise CharError(f"{name}: complement {rail} is given for {pin}, which is not an input")
+            if rail in cell.inputs or rail in cell.outputs or rail in cell.supplies or rails.count(rail) > 1:
+                raise CharError(f"{name}: complement rail {rail} of {pin} is already another pin")
+        return cell
+
+    def rails(self, levels):
+        """Levels of the true inputs with each complement rail set opposite, after its true pin."""
+        both = {}
+        for pin, level in levels.items():
+            both[pin] = level
+            if pin in self.complements:
+                both[self.complements[pin]] = _opposite(level)
+        return both
+
+
+def _opposite(level):
+    return tuple(1 - value for value in level) if isinstance(level, tuple) else 1 - level
 
 
 # ----------------------------------------------------------------------------
@@ -125,8 +146,15 @@ class Plan:
         """The deck's node for each port: the wells sit on their rails, so the supply gives their current too."""
         supplies = {pin: "supply" if kind in ("primary_power", "nwell") else "0"
                     for pin, kind in self.cell.supplies.items()}
-        return supplies | {pin: f"in_{pin}" for pin in self.cell.inputs} | \
+        return supplies | {pin: f"in_{pin}" for pin in self.driven()} | \
             {pin: f"out_{pin}" for pin in self.cell.outputs}
+
+    def driven(self):
+        """Every driven input, each complement rail after its true pin."""
+        pins = []
+        for pin in self.cell.inputs:
+            pins += [pin] + ([self.cell.complements[pin]] if pin in self.cell.complements else [])
+        return pins
 
     def header(self, models):
         cell, corner = self.cell, self.corner
@@ -140,7 +168,7 @@ class Plan:
                  f'.include "{cell.netlist.resolve()}"', f".param vdd = {corner.vdd:g}",
                  f".param ramp = 100p", f".param edge_at = {EDGE_AT:g}",
                  "vsupply supply 0 {vdd}"]
-        for pin in cell.inputs:
+        for pin in self.driven():
             lines.append(f".param lo_{pin} = 0 hi_{pin} = 0")
             lines.append(f"vin_{pin} in_{pin} 0 pwl(0 {{lo_{pin}}} {{edge_at}} {{lo_{pin}}} "
                          f"{{edge_at + ramp}} {{hi_{pin}}})")
@@ -166,7 +194,7 @@ class Plan:
         arc, vdd = self.arcs[run.arc], self.corner.vdd
         ramp, stop, step = self.window(run)
         lines = [f"alterparam ramp = {ramp:.6g}"]
-        for pin, (before, after) in self.levels(run).items():
+        for pin, (before, after) in self.cell.rails(self.levels(run)).items():
             lines.append(f"alterparam lo_{pin} = {before * vdd:g}")
             lines.append(f"alterparam hi_{pin} = {after * vdd:g}")
         for output in self.cell.outputs:
@@ -176,6 +204,7 @@ class Plan:
         middle = self.delay_level * vdd
         low, high = (level * vdd for level in self.slew_levels)
         out, edge = f"v(out_{arc.output})", arc.output_edge
+        rail = self.cell.complements.get(arc.pin)
         first, last = (low, high) if edge == "rise" else (high, low)
         lines += [
             "reset",
@@ -184,13 +213,18 @@ class Plan:
             f"meas tran slew trig {out} val={first:g} {edge}=1 targ {out} val={last:g} {edge}=1",
             f"meas tran charge integ i(vsupply) from=0 to={stop:.6g}",
             f"meas tran input_charge integ i(vin_{arc.pin}) from=0 to={stop:.6g}",
+            f"meas tran rail_charge integ i(vin_{rail}) from=0 to={stop:.6g}" if rail else "let rail_charge = 0",
             f"meas tran final find {out} at={stop * 0.999:.6g}",
             f"meas tran leak_before find i(vsupply) at={EDGE_AT / 2:g}",
             f"meas tran leak_after find i(vsupply) at={stop * 0.999:.6g}",
-            f"echo RUN {run.index} $&delay $&slew $&charge $&input_charge $&final $&leak_before $&leak_after",
+            self.echo(run),
             "destroy all",
         ]
         return lines
+
+    @staticmethod
+    def echo(run):
+        return f"echo RUN {run.index} $&delay $&slew $&charge $&input_charge $&rail_charge $&final $&leak_before $&leak_after"
 
     def control(self):
         lines = [".control", "set noaskquit"]
@@ -202,7 +236,7 @@ class Plan:
 
         # leakage per input state
         for number, state in enumerate(self.leakage_states):
-            for pin, value in state.items():
+            for pin, value in self.cell.rails(state).items():
                 lines += [f"alterparam lo_{pin} = {value * self.corner.vdd:g}",
                           f"alterparam hi_{pin} = {value * self.corner.vdd:g}"]
             lines += ["reset", "op", "let leak = vsupply#branch", f"echo LEAK {number} $&leak", "destroy all"]
@@ -210,8 +244,7 @@ class Plan:
         # screening at the least and greatest point
         for run in self.screen_runs:
             lines += self.transient(run)[:-2]
-            lines += [f"echo RUN {run.index} $&delay $&slew $&charge $&input_charge $&final $&leak_before "
-                      "$&leak_after",
+            lines += [self.echo(run),
                       f"if delay > worst_{run.screen}_{run.arc}",
                       f"  let worst_{run.screen}_{run.arc} = delay",
                       f"  let pick_{run.screen}_{run.arc} = {run.state}",
@@ -259,7 +292,7 @@ class Plan:
             run = every.get(number)
             if run is None:
                 raise CharError(f"{self.cell.name}: ngspice reported run {number}, which was never planned")
-            if values is None or len(values) != 7 or not all(map(math.isfinite, values)):
+            if values is None or len(values) != 8 or not all(map(math.isfinite, values)):
                 arc = self.arcs[run.arc]
                 raise CharError(f"{self.cell.name} at {self.corner.name}: arc {arc.name} under "
                                 f"{logic.state_text(arc.states[run.state])} at slew {run.slew * 1e9:g} ns, load "
@@ -298,8 +331,8 @@ class Plan:
         for number, state in enumerate(self.leakage_states):
             values = leaks.get(number, (None, []))[0]
             if not values or len(values) != 1 or not math.isfinite(values[0]):
-                raise CharError(f"{self.cell.name}: no leakage figure for state {logic.when(state)}")
-            leakage.append({"when": logic.when(state), "nw": -values[0] * self.corner.vdd * 1e9})
+                raise CharError(f"{self.cell.name}: no leakage figure for state {logic.when(self.cell.rails(state))}")
+            leakage.append({"when": logic.when(self.cell.rails(state)), "nw": -values[0] * self.corner.vdd * 1e9})
 
         return {"cell": self.cell.name, "corner": self.corner.name, "vdd": self.corner.vdd,
                 "temp": self.corner.temp, "slews_ns": self.slews_ns, "loads_pf": self.loads_pf, "points": self.points, "arcs": tables,
@@ -307,7 +340,7 @@ class Plan:
                 "transients": len(results)}
 
     def figures(self, run, values):
-        delay, slew, charge, input_charge, final, leak_before, leak_after = values
+        delay, slew, charge, input_charge, rail_charge, final, leak_before, leak_after = values
         arc, vdd = self.arcs[run.arc], self.corner.vdd
         target = vdd if arc.output_edge == "rise" else 0.0
         if abs(final - target) > self.settled * vdd:
@@ -332,7 +365,8 @@ class Plan:
         leaking = -0.5 * (leak_before + leak_after) * vdd * stop
         energy = (supplied - leaking - charged) / moved
         return {"state": run.state, "delay": delay, "slew": slew, "energy": energy,
-                "input_charge": abs(input_charge), "input_edge": arc.input_edge, "pin": arc.pin,
+                "input_charge": abs(input_charge), "rail_charge": abs(rail_charge),
+                "input_edge": arc.input_edge, "pin": arc.pin,
                 "screen": run.screen}
 
     def table(self, arc, chosen):
@@ -360,8 +394,12 @@ class Plan:
             if self.screened and result["screen"] != "low":
                 continue
             found.setdefault(result["pin"], {}).setdefault(result["input_edge"], []).append(result["input_charge"])
+            rail = self.cell.complements.get(result["pin"])
+            if rail:
+                edge = {"rise": "fall", "fall": "rise"}[result["input_edge"]]
+                found.setdefault(rail, {}).setdefault(edge, []).append(result["rail_charge"])
         capacitance = {}
-        for pin in self.cell.inputs:
+        for pin in self.driven():
             edges = found.get(pin, {})
             if "rise" not in edges or "fall" not in edges:
                 raise CharError(f"{self.cell.name}: no run moves input {pin} both ways, so its capacitance is unknown")

@@ -146,8 +146,9 @@ def cell_lines(name, entry, result, cell_area, templates):
         raise CharError(f"{name}: has inputs but no characterisation result")
     slews, loads = result["slews_ns"], result["loads_pf"]
 
-    # inputs
-    for pin in entry["inputs"]:
+    # inputs, each complement rail after its true pin
+    complements = entry.get("complements", {})
+    for pin in [name for true in entry["inputs"] for name in (true, complements.get(true)) if name]:
         capacitance = result["capacitance_pf"][pin]
         lines += [f'        pin ("{pin}") {{', f"            capacitance : {number(capacitance['mean'])};",
                   '            direction : "input";',
@@ -174,13 +175,20 @@ def cell_lines(name, entry, result, cell_area, templates):
                     lines.append(f'                related_pin : "{pin}";')
             lines.append("            }")
         lines += [f"            max_capacitance : {number(loads[-1])};", *related]
-        for pin in entry["inputs"]:
+
+        # A complement rail switches with its true pin, so its arcs are the true pin's tables with the
+        # sense turned over. It gets no internal_power of its own, which would count the edge twice.
+        drivers = [(name, true, name != true) for true in entry["inputs"]
+                   for name in (true, complements.get(true)) if name]
+        for pin, true, turned in drivers:
             for sense in ("positive_unate", "negative_unate"):
-                pair = {arc["output_edge"]: arc for arc in arcs if arc["pin"] == pin and arc["sense"] == sense}
+                pair = {arc["output_edge"]: arc for arc in arcs if arc["pin"] == true and arc["sense"] == sense}
                 if not pair:
                     continue
                 if set(pair) != {"rise", "fall"}:
-                    raise CharError(f"{name}: the {sense} arc from {pin} to {output} lacks an edge")
+                    raise CharError(f"{name}: the {sense} arc from {true} to {output} lacks an edge")
+                if turned:
+                    sense = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[sense]
                 lines.append("            timing () {")
                 lines += table("cell_fall", delay_template, slews, loads, pair["fall"]["delay_ns"], "                ")
                 lines += table("cell_rise", delay_template, slews, loads, pair["rise"]["delay_ns"], "                ")

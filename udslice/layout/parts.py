@@ -101,3 +101,15 @@ def check_width(device, kind, width, hvt=False):
     if width < least - 1e-9:
         raise LayoutError(f"{device}: width {width} um is under the kit's least width {least} um")
     return width
+
+
+def check_groups(name, groups, sizes, hvt=False):
+    """Every size group given once, none unknown, each inside its band; groups maps a group to its use."""
+    for group in groups:
+        if group not in sizes:
+            raise LayoutError(f"{name}: no width for size group {group} ({groups[group]})")
+    for group in sizes:
+        if group not in groups:
+            raise LayoutError(f"{name}: unknown size group {group}")
+    for group, description in groups.items():
+        check_width(f"{name} {group} ({description})", group[-1], sizes[group], hvt)

@@ -32,3 +32,9 @@ supplies = { VDD = "primary_power", VSS = "primary_ground", VPB = "nwell", VNB =
 inputs   = ["A"]
 outputs  = { Y = "!A", Z = "!A" }
 supplies = { VDD = "primary_power", VSS = "primary_ground", VPB = "nwell", VNB = "pwell" }
+
+[cell.test_dcvs_maj]
+inputs      = ["A", "B", "C"]
+complements = { A = "A_N", B = "B_N", C = "C_N" }
+outputs     = { Y = "(A&B) | (A&C) | (B&C)", Y_N = "!((A&B) | (A&C) | (B&C))" }
+supplies    = { VDD = "primary_power", VSS = "primary_ground", VPB = "nwell", VNB = "pwell" }

@@ -1,0 +1,1 @@
+pins = "S:output,VDD:inout,VSS:inout"

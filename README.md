@@ -67,14 +67,26 @@ plan is listed in `signoff/pending`.
 
 | Cell                    | Function                                   | Size (um)    | Pins                      |
 |-------------------------|--------------------------------------------|--------------|---------------------------|
-| `udslice_tap`           | nwell and substrate tie, row end           | 0.92 x 2.72  | VDD VSS                   |
-| `udslice_csa_static_x1` | 28-transistor static mirror 3:2 compressor | 7.82 x 2.72  | A B C S CO VDD VSS VPB VNB |
+| Cell                        | Function                                   | Size (um)   | Pins                                      |
+|-----------------------------|--------------------------------------------|-------------|-------------------------------------------|
+| `udslice_tap`               | nwell and substrate tie, row end           | 0.92 x 2.72 | VDD VSS                                   |
+| `udslice_csa_static_x1`     | 28-transistor static mirror 3:2 compressor | 7.82 x 2.72 | A B C S CO VDD VSS VPB VNB                |
+| `udslice_csa_dcvs_sum_x1`   | DCVS XOR3 sum slice, 16 transistors        | 7.82 x 2.72 | A A_N B B_N C C_N S S_N VDD VSS VPB VNB   |
+| `udslice_csa_dcvs_carry_x1` | DCVS majority carry slice, 14 transistors  | 7.82 x 2.72 | A A_N B B_N C C_N CO CO_N VDD VSS VPB VNB |
 
 Each cell is defined in `cells/NAME/` by its schematic `NAME.cdl`, its
 sizes `sizes.toml` and its layout recipe `layout.py`. The recipe places and
 wires the devices for any widths inside the frame's diffusion bands, and
 rejects a width outside them with an error that names the size group and
 the largest width that fits. `make gds` draws every cell into `build/gds/`.
+
+`udslice_csa_dcvs_x1` is no library cell but the two DCVS slices stacked as
+a compressor would use them: the carry slice in a row, the sum slice
+flipped above it so that both share the VDD rail, and a tap at both ends of
+each row. It is 9.66 by 5.44 um, listed in `cells/udslice_csa_dcvs_x1/array.toml`
+and drawn by `udslice/array.py` from the slices' GDS, with its own
+schematic and a structural Verilog model, so that signoff judges the pair
+abutted (drc, lvs, lef, logic).
 
 The compressor places all 28 devices in two diffusion strips (sum stage and
 S inverter, then carry stage and CO inverter), with one poly line for the
@@ -89,6 +101,19 @@ y = 1.46 to 1.72 um, so the router can drop a via on pin C at the kit's
 met1 track y = 1.19 um. With COB 0.03 um lower, the stock router found no
 legal access to C (DRT-0073) in the routed block.
 
+The DCVS slices share one drawing module, `udslice/layout/dcvs.py`, and
+each recipe is a table of its tree: gate inputs left to right, what each
+diffusion region joins and on which row. The tree is one NMOS strip on the
+left (10 gates in the sum slice, 8 in the carry slice), and the two loads
+and both output inverters sit in a block right after it. The output node
+next to the tree's end runs on met1 at y = 0.85 into the block, the other
+above the input rows (met3 at y = 1.70 in the sum slice, met1 at y = 1.87
+in the carry slice), so the two nodes never run side by side. The six input
+pins are li1 tabs at the kit's met1 track y = 2.21 on six met2 tracks, a band
+that the cell's own met1 keeps clear. In the carry slice the riser of the
+upper node steps 0.18 um left at its foot: with the via on the row above
+its contact, the router found no access to pin C_N (DRT-0073).
+
 Slices with plain pfet_01v8 draw an hvtp strip on the VDD rail, so they
 abut the kit's hd cells, whose hvtp reaches their VDD edge. This limits
 their PMOS to 0.865 um per finger (finding DR-12 in
@@ -101,13 +126,15 @@ each cell and why. The draw step tries PDKMaster (with c4m-pdk-sky130)
 first. Its backend draws every rectangle on the kit technology's layer and
 every cut as the kit's own via primitive, and compares the result with the
 gdstk drawing layer by layer before it keeps it. PDKMaster cannot draw the
-layers that the slices need on three counts, so both cells of this release
-are drawn by gdstk:
+layers that the slices need on three counts, so every cell of this release
+is drawn by gdstk:
 
-| Cell                    | Backend | Reason recorded by the build                                       |
-|-------------------------|---------|--------------------------------------------------------------------|
-| `udslice_tap`           | gdstk   | the kit's PDKMaster technology writes tap as difftap on 65/20, not 65/44 |
-| `udslice_csa_static_x1` | gdstk   | the kit's PDKMaster technology has no layer for npc                |
+| Cell                        | Backend | Reason recorded by the build                                       |
+|-----------------------------|---------|--------------------------------------------------------------------|
+| `udslice_tap`               | gdstk   | the kit's PDKMaster technology writes tap as difftap on 65/20, not 65/44 |
+| `udslice_csa_static_x1`     | gdstk   | the kit's PDKMaster technology has no layer for npc                |
+| `udslice_csa_dcvs_sum_x1`   | gdstk   | the kit's PDKMaster technology has no layer for npc                |
+| `udslice_csa_dcvs_carry_x1` | gdstk   | the kit's PDKMaster technology has no layer for npc                |
 
 It also places a licon with 0.12 um of diffusion past it where the slices
 use the kit's 0.06 um (licon.5c), and it writes net labels only at the
@@ -133,6 +160,16 @@ functions are held in `udslice/char/library.toml`.
 | Leakage          | supply current at DC in every input state                             |
 | Energy           | supply energy less leakage and the charged load's CV^2, per arc       |
 
+The DCVS slices take each input on two rails, named in `library.toml` as
+complements. The characteriser drives a complement rail as the mirror of its
+true pin, so a pair crosses mid-rail at one instant, as signoff's `arcs`
+check switches it, and only legal states (each pair complementary) are run
+or screened. The rail's arcs are written into the Liberty as the true pin's
+tables with the sense turned over, so that timing through the complement
+rail is not lost, and the rail carries no internal power of its own, which
+would count the edge twice. Its capacitance is measured from its own
+source.
+
 An arc's table holds the slowest side state at each point. Where one input
 edge moves several outputs (A rising with B = 1 and C = 0 moves S and CO),
 its energy is shared equally among them, so a power tool that adds every
@@ -143,7 +180,8 @@ the characteriser prints its transient count and time.
 The Verilog models in `verilog/` are written from the tt Liberty by
 `udslice/verilog.py`, with specify delays read at 0.04 ns input slew and
 2.5 fF load. An input that reaches a non-unate output has one conditional
-path for each side state, as in the kit's own models. LEF, Liberty and
+path for each side state, as in the kit's own models. A complement rail
+`X_N` of an input `X` takes the paths of `X` with the polarity turned over. LEF, Liberty and
 Verilog are committed, and signoff's `rebuilt` check compares them with a
 fresh build (`make views` refreshes them). The datasheets in
 `doc/datasheets/` are written by `udslice/datasheet.py` and set each cell
@@ -152,13 +190,20 @@ beside the kit's cell measured by the same characteriser.
 ## 7. Routed block
 
 `block/` holds an OpenROAD-flow-scripts design on the stock sky130hd
-platform, a two-row carry-save adder of eight compressors. The slices enter
-through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, and
-`udslice_tap` is the flow's tap cell, so it ties the wells of every row, the
-kit's buffers included. A hook after the power grid places one compressor
-under a VSS met4 strap and one under a VDD strap, and
-`block/under_strap.py` fails the build unless a strap crosses a compressor
-in the final DEF. Signoff's `routed` check runs DRC and LVS of the block.
+platform: a two-row carry-save adder of eight static compressors, and beside
+it two DCVS compressors (a sum and a carry slice each) that add three bits
+over two columns, the dual-rail sum of the first feeding the C and C_N
+rails of the second. Kit inverters make the complement rails of the block's
+inputs. The slices enter through ADDITIONAL_LEFS, ADDITIONAL_LIBS and
+ADDITIONAL_GDS, and `udslice_tap` is the flow's tap cell and endcap, so it
+ties the wells of every row, the kit's buffers included, and closes both
+ends of every row. A slice must never end a row, because its hvtp end tab is
+narrower than hvtp.1 on its own (finding DR-16). A hook after the power grid
+places one static compressor under a VSS and one under a VDD met4 strap,
+the sum slice of the first DCVS compressor under a VDD strap and the carry
+slice of the second under a VSS strap. `block/under_strap.py` fails the
+build unless a strap crosses at least one instance of each slice kind in
+the final DEF. Signoff's `routed` check runs DRC and LVS of the block.
 
 ## 8. Results
 
