@@ -198,9 +198,9 @@ that a tap closes both ends of every row of slices.
        stacked DCVS pair ``udslice_csa_dcvs_x1``.
    * - DR-16
      - high
-     - The hvtp end tab of DR-12 is 0.265 to 0.30 um wide on the drawn
-       slices, narrower than hvtp.1 (0.38 um), and is legal only where a
-       neighbour's hvtp continues it. In the routed block the placer put a
+     - The hvtp end tab of DR-12 is 0.24 um wide on the static compressor
+       and 0.265 um on the DCVS sum slice, narrower than hvtp.1 (0.38 um),
+       and is legal only where a neighbour's hvtp continues it. In the routed block the placer put a
        static compressor at the right end of a row with nothing beyond, and
        KLayout reported hvtp.1 there. The stacked DCVS pair with a tap on
        one side only failed the same way.
@@ -210,6 +210,17 @@ that a tap closes both ends of every row of slices.
        row.
      - Signoff ``routed`` (DRC of the block) and ``drc`` of
        ``udslice_csa_dcvs_x1`` in the whole ``signoff run`` of ``make test``.
+
+The fix of DR-16 was given to one reviewer with the plan and the change
+alone. The reviewer ran the block's tapcell script on its floorplan in a
+standalone OpenROAD session (24 endcaps in 12 rows, all locked, in every
+row orientation because the tap's LEF declares ``SYMMETRY X Y``) and put
+test layouts through the kit's KLayout deck: a slice beside each of 40
+common kit cells and the fillers, rows of both orientations, and two
+stacked DCVS pairs side by side were clean, and the worst point of a row
+stays 13.55 um from a tap against 15 um. No fault was shown. The reviewer
+noted that tapcell splits rows only at macros, so a placement blockage
+added to the block later would need the same check.
 
 3. Review of the frame change and the next parts
 ================================================

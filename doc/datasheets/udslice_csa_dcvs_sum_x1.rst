@@ -1,0 +1,167 @@
+=======================
+udslice_csa_dcvs_sum_x1
+=======================
+
+1. Design
+=========
+
+udslice_csa_dcvs_sum_x1 is one of the two slices of the differential cascode
+voltage switch (DCVS) compressor, the rival of udslice_csa_static_x1 and of
+the compressor of "A 110 GOPS/W 16-bit Multiplier and Reconfigurable PLA Loop
+in 90-nm CMOS" (IEEE JSSC, 2006), Section IV-C. It takes A, B and C on both
+rails and holds a differential XOR3 tree of 10 NMOS with C at the top, next to
+the outputs. The tree pulls one of two nodes low against a pair of
+cross-coupled PMOS loads, and an inverter on each node drives S and S_N. The
+slice is stacked with udslice_csa_dcvs_carry_x1, which takes the same inputs.
+Every device has one finger of L = 0.15 um. The widths are 0.65 um for the
+NMOS tree, 0.42 um for the cross-coupled PMOS loads, 0.65 um for the output
+NMOS, 0.42 um for the output PMOS.
+
+2. Pins
+=======
+
+The cell has the pins below. Capacitance is the tt Liberty's mean of the
+rising and falling input. Each pair of rails must be driven complementary, and
+the two rails of a pair switch together.
+
+===  =========  =======================================  ================
+Pin  Direction  Function or use                          Capacitance (fF)
+===  =========  =======================================  ================
+A    input      addend bit, true rail                    1.40
+A_N  input      addend bit, complement rail              1.39
+B    input      addend bit, true rail                    2.55
+B_N  input      addend bit, complement rail              2.95
+C    input      addend bit, true rail, fast input        2.69
+C_N  input      addend bit, complement rail, fast input  2.51
+S    output     sum, A ^ B ^ C                           n/a
+S_N  output     complement of S                          n/a
+VDD  supply     power rail, top edge                     n/a
+VSS  supply     ground rail, bottom edge                 n/a
+VPB  body       nwell, tied by udslice_tap               n/a
+VNB  body       substrate, tied by udslice_tap           n/a
+===  =========  =======================================  ================
+
+3. Frame and area
+=================
+
+The cell is one bit pitch wide and one unithd row tall, 7.82 by 2.72 um (21.27
+um2), so it abuts sky130_fd_sc_hd cells. It contains 16 transistors (12
+nfet_01v8, 4 pfet_01v8). The whole compressor takes both slices, 42.54 um2 and
+30 transistors, with the sum slice flipped over the carry slice so that they
+share the VDD rail. The layout was drawn by gdstk, for the reason that the
+draw step recorded: "PDKMaster could not draw it: npc rectangle (0, 0.975,
+7.82, 1.345): the kit's PDKMaster technology has no layer for npc".
+
+4. Timing and energy
+====================
+
+The figures below are read from the Liberty at two of its grid points: light
+(input slew 40 ps, load 2.5 fF) and heavy (input slew 150 ps, load 12 fF).
+Delay and output slew are the worse of the rising and falling output over both
+senses of an arc, and energy is the mean internal energy of the rising and
+falling output. Delays and slews are in ps and energies in fJ.
+
+========  =====  ========  =======  =========  ========  =======  =========
+Arc       Point  tt delay  tt slew  tt energy  ss delay  ss slew  ss energy
+========  =====  ========  =======  =========  ========  =======  =========
+A to S    light  456       128      34.3       842       235      32.5
+A to S    heavy  535       290      34.2       946       424      32.1
+B to S    light  299       97.3     20.7       489       150      17.1
+B to S    heavy  386       267      21.3       598       377      17.1
+C to S    light  176       82.5     12.1       276       121      9.41
+C to S    heavy  323       259      13.2       463       361      9.95
+A to S_N  light  460       131      34.3       851       237      32.5
+A to S_N  heavy  541       291      34.4       957       427      32.3
+B to S_N  light  310       98.1     20.7       505       151      17.1
+B to S_N  heavy  398       268      21.3       617       378      17.1
+C to S_N  light  184       84.2     12.1       288       124      9.46
+C to S_N  heavy  329       261      13.3       473       366      9.98
+========  =====  ========  =======  =========  ========  =======  =========
+
+5. Leakage
+==========
+
+Leakage over all 8 input states of the Liberty is given below in pW.
+
+======  ====  =====  ========
+Corner  Mean  Least  Greatest
+======  ====  =====  ========
+tt      79.8  79.8   79.8
+ss      446   446    446
+======  ====  =====  ========
+
+6. Balance
+==========
+
+The independent bench ``benches/bal_csa_dcvs.sp`` walks every edge of the
+input cube on the ``signoff extract`` netlist, with both slices driven
+together and each output rail loaded by one input rail of a second compressor
+(both of its slices) and its wire. Mismatch is the difference of the worst
+rising and worst falling delay over their mean, the worse of the true and
+complement output. Skew is the largest difference between the true and
+complement output's delay over the edges that switch them, over the mean of
+their worst rising and falling delays. The rows are those of the
+specification.
+
+===================================  ====  ====  ==========  =============
+Figure                               tt    ss    Limit       Status
+===================================  ====  ====  ==========  =============
+rise/fall mismatch of S and S_N (%)  48.3  41.6  at most 10  fail, pending
+skew of S against S_N (%)            49.5  42.2  at most 10  fail, pending
+===================================  ====  ====  ==========  =============
+
+7. Comparison with udslice_csa_static_x1 and sky130_fd_sc_hd__fa_1
+==================================================================
+
+The DCVS compressor (both slices), the static compressor and the kit's full
+adder were measured by the same characteriser at the datasheet points, each on
+its own ``signoff extract`` netlist, with the kit's CIN, SUM and COUT taken as
+C, S and CO. Delays are the worst over edges and senses, and for the DCVS
+compressor the worse of the true and complement output. Energy per transition
+is the internal energy of section 4 averaged over the six input-to-output
+pairs, where the two rails of a DCVS output count as one output, so that their
+shares of an edge add up. Capacitance and leakage of the DCVS compressor add
+both slices. The Liberty comes from a separate run over the whole grid, so it
+can differ slightly from these columns.
+
+=================================  ==========  =========  ========  ==========  =========  ========
+Figure                             DCVS tt     static tt  fa_1 tt   DCVS ss     static ss  fa_1 ss
+=================================  ==========  =========  ========  ==========  =========  ========
+C to S delay, light (ps)           183         333        525       286         504        915
+C to S delay, heavy (ps)           329         486        639       473         717        1062
+A to CO delay, light (ps)          379         227        439       707         325        759
+A to CO delay, heavy (ps)          456         344        549       806         520        916
+Energy per transition, light (fJ)  47.7        13.0       13.9      44.5        10.5       11.1
+Energy per transition, heavy (fJ)  48.5        12.9       13.9      43.7        10.4       11.1
+Greatest input capacitance (fF)    5.73 (B_N)  8.48 (B)   7.43 (A)  5.64 (B_N)  8.37 (B)   7.25 (A)
+Mean leakage (pW)                  148         218        37.0      871         1568       39.1
+=================================  ==========  =========  ========  ==========  =========  ========
+
+The DCVS compressor takes 42.54 um2 and 30 transistors, the static compressor
+21.27 um2 and 28, and the kit's cell 20.02 um2 and 28. The kit's PMOS are
+pfet_01v8_hvt and ours plain pfet_01v8, so the leakage is not like for like.
+The pfet_01v8_hvt variants are not built yet.
+
+8. Source of the figures
+========================
+
+The figures come from the runs and files below.
+
+- Timing, energy, leakage, capacitance: ``make lib``,
+  ``lib/udslice_tt_025C_1v80.lib`` and ``lib/udslice_ss_100C_1v60.lib``.
+- Comparison: ``make compare``, ``build/char/points/CORNER/CELL/result.json``
+  for tt and ss and all four cells.
+- Balance and skew: ``signoff run signoff/udslice.toml`` (every check run,
+  verdict OPEN), ``build/signoff/udslice/report.json`` and
+  ``build/signoff/udslice/spec/values.csv``.
+- Size: ``make lef``, ``lef/udslice_csa_dcvs_sum_x1.lef`` and
+  ``lef/udslice_csa_dcvs_carry_x1.lef``.
+- Transistors and widths:
+  ``cells/udslice_csa_dcvs_sum_x1/udslice_csa_dcvs_sum_x1.cdl`` and
+  ``cells/udslice_csa_dcvs_sum_x1/sizes.toml``.
+- The kit's size and transistors:
+  ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`` and
+  ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
+- Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
+
+The page was written by ``python -m udslice.datasheet`` from commit caaee26.

@@ -240,12 +240,57 @@ The run's step times on the 8-core session machine were 122 s for the
 characterisation (572 transients per corner, both corners in parallel),
 51 s for the routed block and 15 s for the whole `signoff run`.
 
-The recipe was also drawn and run through signoff `drc`, `lvs`, `abutment`
+The DCVS figures below come from the `.ci/run` of the tree committed as
+caaee26 on a clean clone on 2026-12-19 (two cores, HOME unset): the balance
+bench `benches/bal_csa_dcvs.sp` on the `signoff extract` netlists of both
+slices, through the spec rows of `signoff/udslice.toml`, with every output
+rail loaded by one input rail of a second pair and its wire. Skew is the
+largest difference between an output and its complement over the edges
+that switch them, over the pair's mean delay.
+
+| Output | tt rise | tt fall | tt mismatch | ss rise | ss fall | ss mismatch |
+|--------|---------|---------|-------------|---------|---------|-------------|
+| S      | 280 ps  | 458 ps  | 48.3 %      | 545 ps  | 821 ps  | 40.5 %      |
+| S_N    | 280 ps  | 457 ps  | 48.2 %      | 540 ps  | 823 ps  | 41.6 %      |
+| CO     | 251 ps  | 373 ps  | 39.1 %      | 469 ps  | 680 ps  | 36.7 %      |
+| CO_N   | 259 ps  | 379 ps  | 37.6 %      | 513 ps  | 687 ps  | 29.1 %      |
+
+The skew of S against S_N is 183 ps (49.5 %) at tt and 288 ps (42.2 %) at
+ss, and of CO against CO_N 154 ps (48.9 %) and 238 ps (40.6 %). Every one
+of these misses its 10 % target and is listed in `signoff/pending`.
+
+The same run measured the DCVS pair, the static compressor and
+sky130_fd_sc_hd__fa_1 at the datasheet points. The table gives the tt
+figures at 40 ps input slew and 2.5 fF load, with the DCVS delays the worse
+of the true and complement output, and energy per transition as defined in
+the datasheets (a pair of rails counts as one output).
+
+| Figure                      | DCVS pair (both slices) | udslice_csa_static_x1 | sky130_fd_sc_hd__fa_1 |
+|-----------------------------|-------------------------|-----------------------|-----------------------|
+| C to S delay                | 183 ps                  | 333 ps                | 525 ps                |
+| A to CO delay               | 379 ps                  | 227 ps                | 439 ps                |
+| Energy per transition, mean | 47.7 fJ                 | 13.0 fJ               | 13.9 fJ               |
+| Transistors                 | 30                      | 28                    | 28                    |
+| Area                        | 42.54 um2               | 21.27 um2             | 20.02 um2             |
+
+The DCVS pair is the fastest through C, the input that sits at the top of
+its trees and takes the sum of the stage above in a column, and the slowest
+through A at the bottom. Its energy is 3.7 times the static compressor's,
+mostly the current that flows while a tree fights its cross-coupled load.
+In that run the characterisation step took 316 s on two cores (sum slice
+746 transients per corner, carry slice 348 and 373, static compressor 572),
+the routed block 91 s and the whole `signoff run` 74 s, 646 s for the
+whole `.ci/run`.
+
+The static recipe was also drawn and run through signoff `drc`, `lvs`, `abutment`
 and `lef` on 2026-12-19 at four width sets in scratch copies of the tree
 committed as 035af7f: every group at its least width (0.42), every group at
 its band (0.65 NMOS, 0.865 PMOS), the logic stages at 0.42 with the
-inverters at their band, and the reverse. All four passed. These runs are
-not part of CI.
+inverters at their band, and the reverse. All four passed. The DCVS
+recipes of caaee26 were drawn the same way with every group at 0.42 and
+with every group at its band (0.65 NMOS, 0.865 PMOS), and both sets passed
+signoff `drc`, `lvs`, `lef`, `abutment`, `original` and `pex`. These runs
+are not part of CI.
 
 ## 9. Known limits
 
@@ -266,4 +311,19 @@ not part of CI.
   does insert are port buffers only.
 - `benches/size_sweep.py` simulates the sized schematic, which has no
   diffusion areas or wiring. Its delays run 40 to 50 % short of the
-  extracted cell's, so it only ranks width sets.
+  extracted cell's, so it only ranks width sets. `benches/dcvs_sweep.py`
+  draws and extracts each width set of the DCVS slices instead, because
+  their wiring doubles the schematic's delays.
+- The DCVS slices miss the 10 % balance and skew targets by far (listed in
+  `signoff/pending`). The output that follows the cross-coupled load is the
+  slow one, and a wider load, which would even rise and fall, slows the
+  tree's fight against it at ss. With one finger per device (finding DR-14)
+  no width set of the extracted sweep meets the targets and keeps a fast
+  write at ss.
+- The Liberty's arcs from a complement rail are the true pin's tables. They
+  hold only while both rails of a pair switch together, as the
+  characteriser and signoff drive them. A rail that arrives late in a block
+  is not modelled.
+- Signoff extracts the slices with capacitance only, so the poly arches
+  that join two gates of one input (C_N in the sum slice, B_N in the carry
+  slice, about 12 squares each) carry no resistance in any figure here.
