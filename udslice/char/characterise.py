@@ -77,6 +77,14 @@ class Cell:
         return both
 
 
+def driven(inputs, complements):
+    """(pin, its true pin) of every driven input, each complement rail after its true pin."""
+    pairs = []
+    for true in inputs:
+        pairs += [(true, true)] + ([(complements[true], true)] if true in complements else [])
+    return pairs
+
+
 def _opposite(level):
     return tuple(1 - value for value in level) if isinstance(level, tuple) else 1 - level
 
@@ -150,11 +158,7 @@ class Plan:
             {pin: f"out_{pin}" for pin in self.cell.outputs}
 
     def driven(self):
-        """Every driven input, each complement rail after its true pin."""
-        pins = []
-        for pin in self.cell.inputs:
-            pins += [pin] + ([self.cell.complements[pin]] if pin in self.cell.complements else [])
-        return pins
+        return [pin for pin, _ in driven(self.cell.inputs, self.cell.complements)]
 
     def header(self, models):
         cell, corner = self.cell, self.corner

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..lef import LefError
 from ..lef import size as lef_size
-from .characterise import CharError, description
+from .characterise import CharError, description, driven
 
 BIAS = {"primary_power": "nwell", "primary_ground": "pwell"}
 
@@ -147,8 +147,8 @@ def cell_lines(name, entry, result, cell_area, templates):
     slews, loads = result["slews_ns"], result["loads_pf"]
 
     # inputs, each complement rail after its true pin
-    complements = entry.get("complements", {})
-    for pin in [name for true in entry["inputs"] for name in (true, complements.get(true)) if name]:
+    drivers = driven(entry["inputs"], entry.get("complements", {}))
+    for pin, _ in drivers:
         capacitance = result["capacitance_pf"][pin]
         lines += [f'        pin ("{pin}") {{', f"            capacitance : {number(capacitance['mean'])};",
                   '            direction : "input";',
@@ -178,9 +178,8 @@ def cell_lines(name, entry, result, cell_area, templates):
 
         # A complement rail switches with its true pin, so its arcs are the true pin's tables with the
         # sense turned over. It gets no internal_power of its own, which would count the edge twice.
-        drivers = [(name, true, name != true) for true in entry["inputs"]
-                   for name in (true, complements.get(true)) if name]
-        for pin, true, turned in drivers:
+        for pin, true in drivers:
+            turned = pin != true
             for sense in ("positive_unate", "negative_unate"):
                 pair = {arc["output_edge"]: arc for arc in arcs if arc["pin"] == true and arc["sense"] == sense}
                 if not pair:
