@@ -6,7 +6,8 @@ SHELL     := /bin/bash
 PYTHON    ?= .venv/bin/python
 SIGNOFF   ?= signoff
 CONFIG    := signoff/udslice.toml
-CELLS     := udslice_tap udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1 udslice_csa_dcvs_x1
+SLICES    := udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1
+CELLS     := udslice_tap $(SLICES) udslice_csa_dcvs_x1
 KIT_CELLS := sky130_fd_sc_hd__fa_1
 TT_LIB    := udslice_tt_025C_1v80.lib
 
@@ -47,7 +48,7 @@ verilog: lib
 
 # the kit's cells and ours at the datasheet points, by the same characteriser
 compare: extract
-	@$(call timed,compare,$(PYTHON) -m udslice.char --points $(KIT_CELLS) udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1)
+	@$(call timed,compare,$(PYTHON) -m udslice.char --points $(KIT_CELLS) $(SLICES))
 
 # committed views from the last build; signoff's rebuilt check compares them
 views: verilog
@@ -72,7 +73,7 @@ block: gds
 	@rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
 	@$(call timed,block,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    WORK_HOME=$(BLOCK_WORK) NUM_CORES=$$(nproc) finish > $(BLOCK_WORK)/flow.txt 2>&1 || { tail -40 $(BLOCK_WORK)/flow.txt; false; })
-	@for cell in udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1; do \
+	@for cell in $(SLICES); do \
 	    $(PYTHON) block/under_strap.py $(BLOCK_FINAL)/6_final.def lef/$$cell.lef --cell $$cell || exit 1; \
 	done
 

@@ -203,15 +203,19 @@ def liberty_leakage(library, cell):
 # Characterisation at the datasheet points
 # ----------------------------------------------------------------------------
 
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read {what} ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
+
+
 def read_result(folder, corner, cell, points, inputs, outputs):
     """A result.json of the points run, checked against the points and the cell's pins."""
     path = Path(folder) / corner / cell / "result.json"
-    try:
-        result = json.loads(path.read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the characterisation result ({error.strerror})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
+    result = read_json(path, "the characterisation result")
 
     try:
         if result["cell"] != cell or result["corner"] != corner:
@@ -294,12 +298,7 @@ def read_config_rows(path):
 
 def read_report(path):
     path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the signoff report ({error.strerror})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
+    report = read_json(path, "the signoff report")
     if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
         raise DatasheetError(f"{path}: no checks section")
     return report
