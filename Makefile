@@ -6,15 +6,16 @@ SHELL     := /bin/bash
 PYTHON    ?= .venv/bin/python
 SIGNOFF   ?= signoff
 CONFIG    := signoff/udslice.toml
-SLICES    := udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1
-CELLS     := udslice_tap $(SLICES) udslice_csa_dcvs_x1
-KIT_CELLS := sky130_fd_sc_hd__fa_1
+SLICES    := udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1 udslice_booth_enc_x1 \
+             udslice_booth_mux6_x1
+CELLS     := udslice_tap $(SLICES) udslice_csa_dcvs_x1 udslice_booth_mux6_row4
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__mux2_1
 TT_LIB    := udslice_tt_025C_1v80.lib
 
 # Every step prints its wall time, so that CI's log shows where the time goes.
 timed = echo '$(2)'; SECONDS=0; $(2); status=$$?; echo "[step] $(1): $$SECONDS s"; exit $$status
 
-.PHONY: all gds cdl lef extract lib verilog compare views signoff datasheets docs pytest test pending clean
+.PHONY: all gds cdl lef extract lib verilog compare views signoff datasheets docs pytest table1 booth test pending clean
 
 all: signoff
 
@@ -46,9 +47,11 @@ lib: extract
 verilog: lib
 	@$(call timed,verilog,$(PYTHON) -m udslice.verilog build/lib/$(TT_LIB) --out build/verilog)
 
-# the kit's cells and ours at the datasheet points, by the same characteriser
+# the kit's cells and ours at the datasheet points, by the same characteriser;
+# the two-level mux2_1 tree is three extracted kit muxes in one subcircuit
 compare: extract
-	@$(call timed,compare,$(PYTHON) -m udslice.char --points $(KIT_CELLS) $(SLICES))
+	@cat build/extracted/sky130_fd_sc_hd__mux2_1.spice benches/mux2_1_tree.sp > build/extracted/mux2_1_tree.spice
+	@$(call timed,compare,$(PYTHON) -m udslice.char --points $(KIT_CELLS) mux2_1_tree $(SLICES))
 
 # committed views from the last build; signoff's rebuilt check compares them
 views: verilog
@@ -78,6 +81,22 @@ block: gds
 	done
 
 # ----------------------------------------------------------------------------
+# Booth checks
+# ----------------------------------------------------------------------------
+
+# Table I on the extracted encoder driving the extracted mux, extracted here
+# from the GDS just drawn, so a planted fault in the recipes reaches it
+table1: gds cdl
+	@mkdir -p build/table1
+	@$(call timed,table1,($(SIGNOFF) extract $(CONFIG) udslice_booth_enc_x1 udslice_booth_mux6_x1 \
+	    --to build/table1/extracted --out build/table1/log > build/table1/extract.txt 2>&1 \
+	    || { cat build/table1/extract.txt; false; }) && $(PYTHON) -m udslice.table1)
+
+# partial-product bit counts and products of the Booth model
+booth:
+	@$(call timed,booth,$(PYTHON) -m udslice.booth)
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
@@ -98,7 +117,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: signoff datasheets pytest
+test: signoff datasheets pytest booth table1
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -20,7 +20,8 @@ export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
 # Slices
 # ----------------------------------------------------------------------------
 
-UDSLICE_CELLS = udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1 udslice_tap
+UDSLICE_CELLS = udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1 udslice_booth_enc_x1 \
+                udslice_booth_mux6_x1 udslice_tap
 
 export ADDITIONAL_LEFS = $(foreach cell,$(UDSLICE_CELLS),$(PROJECT_DIR)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(PROJECT_DIR)/lib/udslice_tt_025C_1v80.lib

@@ -4,14 +4,16 @@
 # Runs after the power grid is built. Each named slice is placed FIRM in the
 # first row where the whole width of a strap of its net falls inside the
 # slice, clear of the taps, so the grid's rail via stack lands on it. Each
-# kind of slice sits under one net, and each net has a static and a DCVS
-# slice under it.
+# kind of slice sits under one net, and each net has a static, a DCVS and a
+# Booth slice under it.
 
 set under_strap_targets {
     row1_bit1   VSS
     row2_bit2   VDD
     dcvs0_sum   VDD
     dcvs1_carry VSS
+    booth_enc   VDD
+    booth_mux1  VSS
 }
 
 # ----------------------------------------------------------------------------

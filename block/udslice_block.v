@@ -4,7 +4,9 @@
 // The outputs hold a + b + c + d + cin as sum + 2 carry + 16 cout, so carry
 // bit i has the weight of bit i + 1. Beside it, two DCVS compressors add
 // e + f + g over two bits on both rails, the sum of bit 0 feeding the fast
-// input of bit 1 as a column would.
+// input of bit 1 as a column would. A Booth encoder selects four bits of a
+// partial product from booth_y by the multiplier triplet booth_m, where
+// booth_y[0] is the bit below the row's first.
 
 `default_nettype none
 
@@ -23,7 +25,13 @@ module udslice_block (
     output wire       dcvs_sum,
     output wire       dcvs_sum_n,
     output wire [1:0] dcvs_carry,
-    output wire [1:0] dcvs_carry_n
+    output wire [1:0] dcvs_carry_n,
+    input  wire [2:0] booth_m,
+    input  wire [4:0] booth_y,
+    input  wire       booth_y15,
+    output wire [3:0] booth_pp,
+    output wire       booth_neg,
+    output wire       booth_e
 );
 
     wire [3:0] partial_sum;
@@ -63,6 +71,33 @@ module udslice_block (
                                            .C(bit0_sum), .C_N(bit0_sum_n), .S(dcvs_sum), .S_N(dcvs_sum_n));
     udslice_csa_dcvs_carry_x1 dcvs1_carry (.A(e[1]), .A_N(e_n[1]), .B(f[1]), .B_N(f_n[1]),
                                            .C(bit0_sum), .C_N(bit0_sum_n), .CO(dcvs_carry[1]), .CO_N(dcvs_carry_n[1]));
+
+    // Booth encoder and four muxes on its one-hot selects
+    wire [5:0] select;
+    wire [4:0] booth_y_n;
+
+    udslice_booth_enc_x1 booth_enc (.M2(booth_m[2]), .M1(booth_m[1]), .M0(booth_m[0]), .Y15(booth_y15),
+                                    .SEL0(select[0]), .SEL1(select[1]), .SEL2(select[2]), .SEL3(select[3]),
+                                    .SEL4(select[4]), .SEL5(select[5]), .NEG(booth_neg), .E(booth_e));
+
+    sky130_fd_sc_hd__inv_1 invert_y0 (.A(booth_y[0]), .Y(booth_y_n[0]));
+    sky130_fd_sc_hd__inv_1 invert_y1 (.A(booth_y[1]), .Y(booth_y_n[1]));
+    sky130_fd_sc_hd__inv_1 invert_y2 (.A(booth_y[2]), .Y(booth_y_n[2]));
+    sky130_fd_sc_hd__inv_1 invert_y3 (.A(booth_y[3]), .Y(booth_y_n[3]));
+    sky130_fd_sc_hd__inv_1 invert_y4 (.A(booth_y[4]), .Y(booth_y_n[4]));
+
+    udslice_booth_mux6_x1 booth_mux0 (.SEL0(select[0]), .SEL1(select[1]), .SEL2(select[2]), .SEL3(select[3]),
+                                     .SEL4(select[4]), .SEL5(select[5]), .Y(booth_y[1]), .Y_N(booth_y_n[1]),
+                                     .YP(booth_y[0]), .YP_N(booth_y_n[0]), .PP(booth_pp[0]));
+    udslice_booth_mux6_x1 booth_mux1 (.SEL0(select[0]), .SEL1(select[1]), .SEL2(select[2]), .SEL3(select[3]),
+                                     .SEL4(select[4]), .SEL5(select[5]), .Y(booth_y[2]), .Y_N(booth_y_n[2]),
+                                     .YP(booth_y[1]), .YP_N(booth_y_n[1]), .PP(booth_pp[1]));
+    udslice_booth_mux6_x1 booth_mux2 (.SEL0(select[0]), .SEL1(select[1]), .SEL2(select[2]), .SEL3(select[3]),
+                                     .SEL4(select[4]), .SEL5(select[5]), .Y(booth_y[3]), .Y_N(booth_y_n[3]),
+                                     .YP(booth_y[2]), .YP_N(booth_y_n[2]), .PP(booth_pp[2]));
+    udslice_booth_mux6_x1 booth_mux3 (.SEL0(select[0]), .SEL1(select[1]), .SEL2(select[2]), .SEL3(select[3]),
+                                     .SEL4(select[4]), .SEL5(select[5]), .Y(booth_y[4]), .Y_N(booth_y_n[4]),
+                                     .YP(booth_y[3]), .YP_N(booth_y_n[3]), .PP(booth_pp[3]));
 
 endmodule
 

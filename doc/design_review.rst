@@ -60,12 +60,17 @@ The findings are listed below, most severe first.
        complements) across every slice, against six free met1 tracks and two
        in-slice met3 tracks.
      - Only SEL0 to SEL5 are distributed and each mux inverts them locally
-       (about 24 transistors in 17 sites). The select tracks are assigned in
-       the rule table, and a two-slice mux is the fallback.
+       (24 transistors). The select tracks are assigned in the rule table.
+       The mux takes two bit pitches (DR-17), the area of the plan's
+       two-slice fallback.
      - ``tests/test_frame.py`` checks the track assignment (six selects on
-       distinct free met1 and in-slice met3 tracks). Not written yet: the
-       mux's LEF and the tiled partial-product row through signoff ``drc``,
-       ``lvs`` and ``lef``.
+       distinct free met1 and in-slice met3 tracks), and
+       ``tests/test_recipes_mux6.py`` that the mux draws each select across
+       the whole cell on its track. Signoff ``drc``, ``lvs``, ``lef`` and
+       ``abutment`` run the mux and the row of four muxes
+       ``udslice_booth_mux6_row4``, whose LVS sees the selects joined by
+       abutment, in every CI run. Not built: the tiled partial-product rows
+       (DR-25).
    * - DR-04
      - high
      - Signoff logic drives every input vector, so the mux with SEL0 = SEL5
@@ -75,10 +80,11 @@ The findings are listed below, most severe first.
      - The mux and the DCVS cells state their ``legal`` inputs. The column
        gets a structural Verilog model written from the paper's connection
        rule, not generated from the tiler's list.
-     - Signoff ``logic`` runs both DCVS slices and the stacked pair with
-       their ``legal`` inputs at tt and ss in every CI run, and the planted
-       ``dcvs_rail_cross`` fails it. Not written yet: ``logic`` on the mux and
-       on the column.
+     - Signoff ``logic`` runs both DCVS slices, the stacked pair, the mux
+       (exactly one select high, each data pair complementary) and the row
+       of four muxes with their ``legal`` inputs at tt and ss in every CI
+       run, and the planted ``dcvs_rail_cross`` and ``booth_sel0_sel1_swap``
+       fail it. Not written yet: ``logic`` on the column.
    * - DR-05
      - high
      - With rhobeg = 1.0 on widths in um, COBYLA's second evaluation asks
@@ -131,11 +137,13 @@ The findings are listed below, most severe first.
        ``lvs``, the crossed rail and the SEL swap fail ``logic``, and the
        Table I check is its own command entry.
      - Signoff ``faults`` plants ``csa_inner_node_cut``, built by ``make gds``,
-       which ``lvs`` catches, and ``dcvs_rail_cross``, built by ``make gds
-       cdl`` because it crosses the rails in the schematic too, which
-       ``logic`` catches, in the whole ``signoff run`` of ``make test``. Not
-       written yet: the other three faults (``loop_rise_fall_swap``,
-       ``loop_skew_sign``, ``booth_sel0_sel1_swap``).
+       which ``lvs`` catches, and ``dcvs_rail_cross`` and
+       ``booth_sel0_sel1_swap``, built by ``make gds cdl`` because they
+       cross nets in the schematic too, which ``logic`` catches, in the
+       whole ``signoff run`` of ``make test``. The SEL swap is planted a
+       second time with ``make table1`` as its command, which prints
+       "vectors differ from Table I". Not written yet: the two faults of the
+       loop (``loop_rise_fall_swap``, ``loop_skew_sign``).
    * - DR-10
      - medium
      - An ``_hvt`` slice with hvtp only over its PMOS band (to y = 2.485),
@@ -278,3 +286,166 @@ characterisation budget.
        single-ended cell and for a DCVS cell whose rails switch together,
        and signoff ``arcs`` demands the slowest side state of every arc.
 
+
+4. Booth select parts
+=====================
+
+The first two findings below were made while the Booth encoder and mux were
+planned for layout, and change the plan's cells. A 20-device mux (one device
+for each constant), the encoder at three bit pitches, the characterisation
+of one-hot selects and the row of four muxes were then given to one
+reviewer with the plan and the changes alone. The reviewer simulated the
+sized schematics at tt and ss (select swaps of every ordered pair with the
+old select leading and lagging, data arcs with the charge of every source,
+the encoder driving 17 muxes on an RC select line, and a data rail driven by
+an inverter of the kit's inv_1 size into one and eight rows), and read the
+array composer and signoff's extraction for the LVS argument of the row.
+Nothing was extracted for that review, because no layout existed yet. Its
+findings are DR-19 to DR-24. A layout study then showed that even the
+20-device mux does not fit one bit pitch, and DR-17 took its present form,
+which keeps the plan's 24 devices. The reviewer's finding on the one-device
+constants of the 20-device mux fell away with it. A second reviewer got the
+plan and that change alone, composed stub rows with the project's array
+composer, searched every placement of the data and PP pins on the met2
+tracks, and computed the select and PP loads from the kit's RC values. Its
+findings are DR-25 to DR-28. They bind the tiled partial-product rows, which
+this release does not build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-17
+     - high
+     - The plan's mux (six transmission gates and six select inverters, 24
+       devices) cannot fit one bit pitch. In each band VSS or VDD touches
+       seven devices and eleven nets one device each, so each band needs six
+       diffusion strips, about 8.28 um with the cell edges against 7.82 um.
+       Driving the constants with one device each (20 devices, five strips)
+       still needs 15 poly pads in the one contact row, 7.80 um at 0.48 um
+       before any wiring, and SEL0 and SEL1 on met1 over the NMOS band leave
+       every NMOS net to rise on li1 between the pads.
+     - The mux is two bit pitches wide (34 sites, 15.64 um) and keeps the
+       plan's 24 devices. A partial-product row takes two rows of muxes,
+       odd and even bits, which is the area of the plan's two-slice
+       fallback, and a tap after every mux keeps the tap rule.
+     - Signoff ``drc``, ``lvs``, ``lef`` and ``abutment`` of the mux and of
+       the row of four muxes ``udslice_booth_mux6_row4`` in every CI run.
+   * - DR-18
+     - medium
+     - The 60-device encoder has twelve PMOS nets of odd degree, so at least
+       six PMOS strips, and its gate row alone needs about 15.89 um against
+       two bit pitches (15.64 um), before pads, wiring and pins.
+     - The encoder is three bit pitches wide (51 sites, 23.46 um). One
+       encoder starts each partial-product row, so its width does not set
+       the array pitch.
+     - Signoff ``drc``, ``lvs``, ``lef`` and ``abutment`` of the encoder in
+       every CI run.
+   * - DR-19
+     - high
+     - A data rail sees PP's load through every open gate (about 12 fF per
+       mux at ss), which the Liberty's pin capacitance of Y does not hold.
+       With an inv_1-sized driver into eight rows that pass Y, driver input
+       to PP took 997 ps, where a timing tool adds about 325 ps.
+     - Not fixed in this release. The Liberty holds for a data driver that
+       is strong against the rows it feeds, as the characteriser's ideal
+       ramps are. The datasheet and the README state the load that each
+       row adds to a data rail.
+     - Open. A bench with a kit buffer driving one data rail into eight
+       rows, compared with the timing tool's path, is not written.
+   * - DR-20
+     - medium
+     - Internal energy counts the supply only, as signoff's ``arcs``
+       check does. Where PP is charged through a gate, that energy is drawn
+       from the data rail and is booked nowhere, and a supply figure can be
+       slightly negative, because the drain junctions give charge back to
+       the well as PP rises.
+     - The characteriser keeps the load's CV^2 in the supply energy where a
+       data rail charges PP (``passed`` in ``udslice/char/library.toml``),
+       so the figure is the supply's own share. The datasheet says so.
+     - ``tests/test_char_onehot.py::test_passed_output_energy_keeps_the_load``
+       compares both bookings at one point with the load's CV^2.
+   * - DR-21
+     - medium
+     - A 17-mux select line is about 52 fF with its wire. The X1 encoder's
+       select slew at ss is then 1.30 to 1.44 ns, near the library's 1.5 ns
+       limit, and over it with 0.6 fF more per mux.
+     - Not fixed in this release. The encoder's Liberty bounds each select
+       at 30 fF (max_capacitance), so the flow buffers a longer line.
+       Two-finger select PMOS (0.59 to 0.83 ns by the reviewer's run)
+       belong to an X2 encoder.
+     - Open. A row bench of the encoder, 17 extracted muxes and an
+       extracted select wire at ss is not written.
+   * - DR-22
+     - medium
+     - When only M2 changes, the new select rises one stage after M2 and
+       the old one falls two stages after it, so both are on for about
+       1 ns at ss (100 to 000: SEL3 falls at 817 ps, SEL0 rises at 850 ps,
+       slews 0.76 and 1.23 ns). In a mux the data rails then fight through
+       PP, up to 37 fJ per mux.
+     - Not fixed in this release. Each select keeps its falling-edge arc
+       in the Liberty, which bounds the delay.
+     - Open. A check that the old select passes 50 % first for every swap
+       at both corners is not written.
+   * - DR-23
+     - low
+     - In a row of tap, encoder, mux, tap, encoder diffusion lies up to
+       19.55 um from a tap.
+     - Every encoder has a tap on both sides. In the routed block the
+       flow's tap columns (``block/tapcell.tcl``) leave 27 um between taps
+       in a row, so the placer can put the encoder only between two.
+     - Signoff ``routed`` runs DRC of the block with the encoder in every
+       CI run. No composed encoder row is built.
+   * - DR-24
+     - low
+     - The select wires run to both cell edges, so two muxes on different
+       select nets short when a placer abuts them.
+     - Not changed: the selects are shared by abutment in a row, as the
+       plan wants. A block with more than one Booth row must keep the rows'
+       muxes apart or in their own rows. The datasheet says so.
+     - ``udslice_booth_mux6_row4`` shows the selects joined by abutment in
+       signoff ``lvs``. A block with two select groups is not built.
+   * - DR-25
+     - high
+     - With the same mux in the even and the odd row of a pair, every data
+       pin and PP sits at the same x in both rows on different nets. Joining
+       Y and YP takes at least 16.56 um of horizontal wire per rail per two
+       bits, against the one free tiler track of a mux row (met3 at
+       y = 0.34), and PP of the odd row reaches its column 7.82 um away
+       across the even row's PP track.
+     - Not built in this release. A twin of the mux for the odd rows, with
+       its data pins and PP on other met2 tracks, lets Y run as one straight
+       line through both rows (1.38 um per rail per two bits by the search)
+       and PP drop straight to its column.
+     - Open. A composed pair of rows over a compressor row through signoff
+       ``drc``, ``lvs`` and ``abutment`` is not built.
+   * - DR-26
+     - medium
+     - A 17-bit row gives rows of nine and eight muxes (149.96 and
+       133.40 um), which the composer refuses as unequal, and the last mux
+       reaches 7.82 um past the compressor columns.
+     - Not built in this release. A 34-site filler with the frame's wells,
+       implants and hvtp, or rows padded by the composer.
+     - Open, with DR-25.
+   * - DR-27
+     - medium
+     - Each select runs along both rows of a pair: 283.36 um of track, so
+       78.5 fF (met1) or 90.6 fF (met3) at ss against 53.6 and 59.6 fF for
+       one row, and the six joins across the shared rail need six met2
+       tracks where the end tap has two.
+     - Not built in this release. The joins go through the encoder's
+       footprint, and the encoder's drive follows DR-21.
+     - Open, with DR-21 and DR-25.
+   * - DR-28
+     - low
+     - The balance bench loads PP with one slice height of met2 (0.21 fF),
+       where a PP of the far row of a pair runs 5.44 um of met2 and at least
+       7.82 um of met3 (1.09 fF by the kit's LEF values).
+     - Not changed. The bench loads the near row, as the routed block uses
+       one row.
+     - Open. The bench at the far-row load is not run.

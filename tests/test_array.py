@@ -60,3 +60,36 @@ def test_bad_arrays_fail(members, case, message):
 def test_missing_member_fails(tmp_path):
     with pytest.raises(LayoutError, match="is not drawn"):
         array.compose("two_rows", tmp_path, cells=CASES)
+
+
+# ----------------------------------------------------------------------------
+# Renamed, single and bridged pins
+# ----------------------------------------------------------------------------
+
+def shapes(path, cell, layer, datatype):
+    top = next(top for top in gdstk.read_gds(str(path)).top_level() if top.name == cell)
+    return [tuple(tuple(round(value, 4) for value in corner) for corner in polygon.bounding_box())
+            for polygon in top.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+
+
+def test_renamed_pins_and_a_single_label(members):
+    path, _ = array.compose("bridged", members, cells=CASES)
+    assert len(labels(path, "bridged", "A")) == 1
+    assert len(labels(path, "bridged", "S0")) == 1 and len(labels(path, "bridged", "S1")) == 1
+    assert labels(path, "bridged", "S0")[0][0] < 0.92 + 7.82 < labels(path, "bridged", "S1")[0][0]
+    assert not labels(path, "bridged", "S") and not labels(path, "bridged", "B")
+
+
+def test_bridge_spans_the_middle_tap_only(members):
+    """A is a met3 pin (70/20 drawn) at y = 1.02 in each compressor; the bridge covers the middle tap."""
+    path, _ = array.compose("bridged", members, cells=CASES)
+    bridges = shapes(path, "bridged", 70, 20)
+    middle = (0.92 + 7.82, 0.92 + 7.82 + 0.92)
+    assert [box for box in bridges if box[0][0] == round(middle[0], 4)] == [((round(middle[0], 4), 0.87),
+                                                                             (round(middle[1], 4), 1.17))]
+    assert not [box for box in bridges if box[0][0] in (0.0, round(2 * 0.92 + 2 * 7.82, 4))]
+
+
+def test_rename_of_a_missing_member_fails(members):
+    with pytest.raises(LayoutError, match="not in rows"):
+        array.compose("bad_rename", members, cells=CASES)

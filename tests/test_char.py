@@ -259,6 +259,19 @@ def test_pick_that_disagrees_with_the_figures_fails(tmp_path):
         plan.read(output.replace(picked[0], ""))
 
 
+@pytest.mark.parametrize("delays, pick, agreed", [
+    ((1.0e-10, 1.0e-10 * (1 + 2e-6)), 0, True),
+    ((1.0e-10 * (1 + 2e-6), 1.0e-10), 1, True),
+    ((1.0e-10, 1.0e-10 * (1 + 2e-5)), 0, False),
+    ((1.0e-10 * (1 + 2e-5), 1.0e-10), 1, False),
+    ((1.0e-10, 2.0e-10), 1, True),
+    ((1.0e-10, 2.0e-10), 2, False),
+])
+def test_pick_that_ties_the_slowest_within_echo_precision_agrees(delays, pick, agreed):
+    screened = [{"state": state, "delay": delay} for state, delay in enumerate(delays)]
+    assert characterise.agrees(pick, screened) is agreed
+
+
 # ----------------------------------------------------------------------------
 # Complementary input pairs
 # ----------------------------------------------------------------------------

@@ -333,3 +333,31 @@ def test_pair_with_a_missing_rail_fails():
     result = pair_result({("C", "S"): 0.01}, {("C", "S"): 0.1})
     with pytest.raises(DatasheetError, match="no arc from C to S_N"):
         datasheet.pair_delay(result, "C", ("S", "S_N"), 0)
+
+
+# ----------------------------------------------------------------------------
+# Booth pages
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("M2", "M1", "M0"), ("M0", "M1", "M2")])
+def test_slowest_pin_in_both_orders(order):
+    delays = {"M2": 0.21, "M1": 0.34, "M0": 0.18}
+    assert datasheet.slowest_pin({pin: delays[pin] for pin in order}) == ("M1", 0.34)
+
+
+def test_slowest_pin_of_equals_is_the_first_and_of_nothing_fails():
+    assert datasheet.slowest_pin({"M2": 0.2, "M1": 0.2}) == ("M2", 0.2)
+    with pytest.raises(DatasheetError):
+        datasheet.slowest_pin({})
+
+
+@pytest.mark.parametrize("value, text", [(-0.00347, "-0.00347"), (0.0, "0"), (12.34, "12.3"), (-123.4, "-123")])
+def test_signed_number(value, text):
+    assert datasheet.signed(value) == text
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, True, "1"])
+def test_finite_refuses_what_would_print_blank(value):
+    with pytest.raises(DatasheetError):
+        datasheet.finite(value, "energy", "here")
+    assert datasheet.finite(-1.5, "energy", "here") == -1.5

@@ -18,6 +18,15 @@ def is_array(cell, cells=ROOT / "cells"):
 
 def read(cell, cells=ROOT / "cells"):
     """(rows, pins) of an array: rows bottom first, each a list of cell names left to right."""
+    return read_all(cell, cells)[:2]
+
+
+def read_all(cell, cells=ROOT / "cells"):
+    """(rows, pins, rename, once, bridge) of an array.
+
+    rename maps "row.position" to {member pin: array port}; once lists ports labelled on their first member
+    only, so that LVS sees the rest joined by the drawing; bridge lists member pins whose shape is carried
+    over the members between those that hold it."""
     path = Path(cells) / cell / "array.toml"
     try:
         data = tomllib.loads(path.read_text())
@@ -32,7 +41,17 @@ def read(cell, cells=ROOT / "cells"):
         raise LayoutError(f"{path}: every entry of rows must be a cell name")
     if not isinstance(pins, str):
         raise LayoutError(f"{path}: pins must be a string such as \"A:input,VDD:inout\"")
-    return rows, pins
+    rename, once, bridge = data.get("rename", {}), data.get("once", []), data.get("bridge", [])
+    if not isinstance(rename, dict) or not all(isinstance(names, dict) for names in rename.values()):
+        raise LayoutError(f"{path}: rename must map \"row.position\" to a table of pin names")
+    for key in rename:
+        row, _, position = key.partition(".")
+        if not (row.isdigit() and position.isdigit() and int(row) < len(rows) and int(position) < len(rows[int(row)])):
+            raise LayoutError(f"{path}: rename names member {key}, which is not in rows")
+    for name, value in (("once", once), ("bridge", bridge)):
+        if not isinstance(value, list) or not all(isinstance(pin, str) for pin in value):
+            raise LayoutError(f"{path}: {name} must be a list of pin names")
+    return rows, pins, rename, once, bridge
 
 
 # ----------------------------------------------------------------------------
@@ -41,7 +60,7 @@ def read(cell, cells=ROOT / "cells"):
 
 def compose(cell, gds_folder, cells=ROOT / "cells"):
     """Write CELL.gds into gds_folder from the members' GDS there. Odd rows are flipped in y."""
-    rows, pins = read(cell, cells)
+    rows, pins, rename, once, bridge = read_all(cell, cells)
     ports = [port for port, _ in lef_module.parse_pins(pins)]
     table = frame()
     height = table["frame"].number("height")
@@ -63,23 +82,45 @@ def compose(cell, gds_folder, cells=ROOT / "cells"):
         members[name] = tops[0]
 
     top = gdstk.Cell(cell)
-    widths = []
+    widths, labelled = [], set()
     for number, row in enumerate(rows):
         flipped = number % 2 == 1
         x = 0.0
-        for name in row:
+        spans = []
+        for position, name in enumerate(row):
             member = members[name]
             origin = (x, (number + 1) * height if flipped else number * height)
             top.add(gdstk.Reference(member, origin, x_reflection=flipped))
+            width = _width(member, boundary)
+            spans.append((x, x + width, origin, member))
 
             # port labels of the members, in the top cell
+            names = rename.get(f"{number}.{position}", {})
             for label in member.labels:
-                if label.text in ports and (label.layer, label.texttype) in label_layers:
+                text = names.get(label.text, label.text)
+                if text in ports and (label.layer, label.texttype) in label_layers:
+                    if text in once and text in labelled:
+                        continue
                     lx, ly = label.origin
                     at = (x + lx, origin[1] - ly if flipped else origin[1] + ly)
-                    top.add(gdstk.Label(label.text, at, layer=label.layer, texttype=label.texttype))
-            x += _width(member, boundary)
+                    top.add(gdstk.Label(text, at, layer=label.layer, texttype=label.texttype))
+                    labelled.add(text)
+            x += width
         widths.append(round(x, 4))
+
+        # bridged pins carried over the members that lack them, such as taps
+        for pin in bridge:
+            holders = [index for index, span in enumerate(spans) if _pin_shapes(span[3], pin, table)]
+            if not holders:
+                continue
+            shapes = _pin_shapes(spans[holders[0]][3], pin, table)
+            for index in range(holders[0] + 1, holders[-1]):
+                if index in holders:
+                    continue
+                x0, x1, origin, _ = spans[index]
+                for (layer, datatype), (_, y0), (_, y1) in shapes:
+                    low, high = (origin[1] - y1, origin[1] - y0) if flipped else (origin[1] + y0, origin[1] + y1)
+                    top.add(gdstk.rectangle((x0, low), (x1, high), layer=layer, datatype=datatype))
     if len(set(widths)) != 1:
         raise LayoutError(f"{cell}: rows are {', '.join(f'{width:g}' for width in widths)} um wide, not all equal")
 
@@ -91,6 +132,21 @@ def compose(cell, gds_folder, cells=ROOT / "cells"):
     out = Path(gds_folder) / f"{cell}.gds"
     library.write_gds(str(out))
     return out, pins
+
+
+def _pin_shapes(member, pin, table):
+    """((layer, datatype), lower left, upper right) of the drawn shapes under each pin shape of pin."""
+    pin_layers = {tuple(table["pins"].layer(key)): tuple(table["layers"].layer(key)) for key in table["pins"].keys()}
+    found = []
+    for label in member.labels:
+        if label.text != pin:
+            continue
+        for polygon in member.polygons:
+            drawn = pin_layers.get((polygon.layer, polygon.datatype))
+            if drawn and polygon.contain(label.origin):
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                found.append((drawn, (x0, y0), (x1, y1)))
+    return found
 
 
 def _width(member, boundary):

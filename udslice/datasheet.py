@@ -229,9 +229,11 @@ def read_result(folder, corner, cell, points, inputs, outputs):
         arcs = []
         for arc in result["arcs"]:
             entry = {"pin": arc["pin"], "output": arc["output"], "sense": arc["sense"], "edge": arc["output_edge"]}
+            # a pass-gate output's supply energy can be negative, so energy need only be a number
             for key in ("delay_ns", "slew_ns", "energy_pj"):
-                entry[key] = [checked(arc[key][k][0], f"{key} of {arc['pin']} to {arc['output']} "
-                                      f"({arc['sense']}, output {arc['output_edge']}) at point {k}", path)
+                test = finite if key == "energy_pj" else checked
+                entry[key] = [test(arc[key][k][0], f"{key} of {arc['pin']} to {arc['output']} "
+                                   f"({arc['sense']}, output {arc['output_edge']}) at point {k}", path)
                               for k in range(len(points))]
             arcs.append(entry)
 
@@ -531,6 +533,38 @@ DCVS_SLICES = {
 }
 DCVS_GROUPS = {"wtn": "NMOS tree", "wlp": "cross-coupled PMOS loads", "won": "output NMOS", "wop": "output PMOS"}
 TAP_PINS = {"VDD": ("supply", "power rail, tied to the nwell"), "VSS": ("supply", "ground rail, tied to the substrate")}
+SUPPLY_PINS = {pin: COMPRESSOR_PINS[pin] for pin in ("VDD", "VSS", "VPB", "VNB")}
+BOOTH_SECTION = ('"A 110 GOPS/W 16-bit Multiplier and Reconfigurable PLA Loop in 90-nm CMOS" '
+                 "(IEEE JSSC, 2006), Section IV-A and Table I")
+MUX_CELL, ENCODER_CELL = "udslice_booth_mux6_x1", "udslice_booth_enc_x1"
+MUX2_CELL, MUX2_TREE = "sky130_fd_sc_hd__mux2_1", "mux2_1_tree"
+SELECTS = tuple(f"SEL{k}" for k in range(6))
+MUX_PINS = {
+    **{select: ("input", f"select {k}, one-hot, passes {passed}")
+       for k, (select, passed) in enumerate(zip(SELECTS, ("0", "Y", "YP", "YP_N", "Y_N", "1")))},
+    "Y":    ("input", "multiplicand bit j, true rail"),
+    "Y_N":  ("input", "multiplicand bit j, complement rail"),
+    "YP":   ("input", "multiplicand bit j-1, true rail"),
+    "YP_N": ("input", "multiplicand bit j-1, complement rail"),
+    "PP":   ("output", "partial-product bit j"),
+    **SUPPLY_PINS,
+}
+MUX_GROUPS = {"wtn": "transmission gate NMOS", "wtp": "transmission gate PMOS", "win": "select inverter NMOS",
+              "wip": "select inverter PMOS"}
+ENCODER_PINS = {
+    "M2":   ("input", "multiplier bit 2i+1"),
+    "M1":   ("input", "multiplier bit 2i"),
+    "M0":   ("input", "multiplier bit 2i-1"),
+    "Y15":  ("input", "multiplicand sign"),
+    **{select: ("output", f"one-hot select {k} of Table I") for k, select in enumerate(SELECTS)},
+    "NEG":  ("output", "S column of Table I, the row is negative"),
+    "E":    ("output", "E column of Table I, sign extension"),
+    **SUPPLY_PINS,
+}
+ENCODER_GROUPS = {"wsn": "select NOR2 NMOS", "wsp": "select NOR2 PMOS", "wln": "other NMOS", "wlp": "other PMOS"}
+ENCODER_OUTPUTS = {"SEL0": ("M2", "M1", "M0"), "SEL1": ("M2", "M1", "M0"), "SEL2": ("M2", "M1", "M0"),
+                   "SEL3": ("M2", "M1", "M0"), "SEL4": ("M2", "M1", "M0"), "SEL5": ("M2", "M1", "M0"),
+                   "NEG": ("M2",), "E": ("M2", "M1", "M0", "Y15")}
 
 
 def widths_text(widths, where):
@@ -630,14 +664,14 @@ def leakage_section(inputs, name):
     return lines + table(("Corner", "Mean", "Least", "Greatest"), rows)
 
 
-def balance_section(inputs, rows_wanted, loads_and_figures, labels=None):
+def balance_section(inputs, rows_wanted, loads_and_figures, labels=None, walk="every edge of the input cube"):
     corners = list(inputs.corners)
     balance = spec_figures(inputs.sources.report, inputs.report, inputs.config_rows, rows_wanted, corners)
     bench = balance[rows_wanted[0]]["figure"].split(".")[0]
     lines = heading("6. Balance", "=")
     lines += paragraph(
-        f"The independent bench ``benches/{bench}.sp`` walks every edge of the input cube on the ``signoff "
-        f"extract`` netlist, {loads_and_figures} The rows are those of the specification.")
+        f"The independent bench ``benches/{bench}.sp`` walks {walk} on the ``signoff extract`` netlist, "
+        f"{loads_and_figures} The rows are those of the specification.")
     labels = labels or {}
     rows = [(f"{labels.get(name, entry['about'].split(',')[0])} ({entry['unit']})",
              *(number(entry[corner]) for corner in corners), entry["limit"], entry["status"])
@@ -970,6 +1004,283 @@ def dcvs_comparison(inputs):
     return lines
 
 
+def finite(value, what, where):
+    """value as a float, failing on anything that would print blank; energies may be negative."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{where}: {what} is {value!r}, not a number")
+    return float(value)
+
+
+def signed(value):
+    """number() for figures that may be negative."""
+    return "0" if value == 0 else ("-" if value < 0 else "") + number(abs(value))
+
+
+def read_widths(folder, described):
+    try:
+        widths = sizes.read(Path(folder) / "sizes.toml")
+    except SizesError as error:
+        raise DatasheetError(str(error)) from None
+    if set(widths) != set(described):
+        raise DatasheetError(f"{Path(folder) / 'sizes.toml'}: groups {', '.join(sorted(widths))}, the page "
+                             f"describes {', '.join(described)}")
+    return ", ".join(f"{sizes.width_text(checked(widths[group], f'width {group}', Path(folder) / 'sizes.toml'))} um "
+                     f"for the {use}" for group, use in described.items())
+
+
+def slowest_pin(delays):
+    """(pin, delay) of the greatest delay in {pin: delay}, the first of equals."""
+    if not delays:
+        raise DatasheetError("no delay to take the slowest of")
+    pin = max(delays, key=lambda name: delays[name])
+    return pin, delays[pin]
+
+
+def arc_worst(library, cell, pins, output, slew_ns, load_pf):
+    """(pin, delay in ns) of the slowest of pins to output at one point."""
+    return slowest_pin({pin: liberty_arc_delay(library, cell, pin, output, slew_ns, load_pf) for pin in pins})
+
+
+def liberty_arc_delay(library, cell, pin, output, slew_ns, load_pf):
+    """The worse of rise and fall delay over every sense of one arc, in ns."""
+    where = f"{library.path}: {cell.name}"
+    try:
+        output_pin = cell.pin(output)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    timings = [timing for timing in output_pin.timing if timing.related_pin == pin]
+    if not timings:
+        raise DatasheetError(f"{where} has no timing arc from {pin} to {output}")
+    time_ns = units(library)[0]
+    values = [at_point(table_of(timing, name), library, slew_ns, load_pf) * time_ns
+              for timing in timings for name in ("cell_rise", "cell_fall")]
+    return checked(max(values), f"delay from {pin} to {output}", where)
+
+
+def liberty_energy(library, cell, pin, output, slew_ns, load_pf):
+    """Mean of the rising and falling output's internal energy of one arc, in pJ, of either sign."""
+    where = f"{library.path}: {cell.name}"
+    try:
+        output_pin = cell.pin(output)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    powers = [power for power in output_pin.power if power.related_pin == pin]
+    if len(powers) != 1:
+        raise DatasheetError(f"{where} has {len(powers)} internal_power groups of {output} related to {pin}, not one")
+    values = [at_point(table_of(powers[0], name), library, slew_ns, load_pf) for name in ("rise_power", "fall_power")]
+    return finite(sum(values) / 2, f"internal energy from {pin} to {output}", where)
+
+
+def frame_text(inputs, sources, name, pitches):
+    """Size and backend sentence of a cell that is pitches bit pitches wide."""
+    width, height = lef_size(Path(sources.lef) / f"{name}.lef", name)
+    pitch, row = inputs.frame["frame"].number("bit_pitch"), inputs.frame["frame"].number("height")
+    if abs(width - pitches * pitch) > 1e-6 or abs(height - row) > 1e-6:
+        raise DatasheetError(f"{Path(sources.lef) / f'{name}.lef'}: {name} is {width:g} by {height:g} um, "
+                             f"not {pitches} bit pitches by one row ({pitches * pitch:g} by {row:g} um)")
+    backend, reason = layout_backend(sources.layout_paths, name)
+    return width, height, backend, reason
+
+
+def mux_page(inputs, name):
+    sources = inputs.sources
+    corners = list(inputs.corners)
+    cells = inputs.cells(name)
+    folder = Path(sources.cells) / name
+    devices = transistors(folder / f"{name}.cdl", name)
+    count = sum(devices.values())
+    lines = heading(name, "=", over=True)
+
+    lines += heading("1. Design", "=")
+    lines += paragraph(
+        f"{name} is the one-hot 6:1 transmission-gate select of {BOOTH_SECTION}. Exactly one of SEL0 to SEL5 "
+        "is high, and it passes 0, Y, YP, YP_N, Y_N or 1 onto PP, where Y is multiplicand bit j and YP bit j-1, "
+        "each on both rails. Only the selects cross a row, so each mux inverts them for the PMOS of its gates. "
+        "From a select edge to PP the path is two gate stages, the select inverter and the gate. Every device "
+        f"has one finger of L = 0.15 um. The widths are {read_widths(folder, MUX_GROUPS)}.")
+
+    lines += heading("2. Pins", "=")
+    lines += paragraph(
+        "The cell has the pins below. Capacitance is the tt Liberty's mean of the rising and falling input. "
+        "Exactly one select must be high and each pair of data rails complementary. A select edge is always "
+        "one select rising as another falls. A data pin's capacitance is taken with its gate on and the least "
+        "load of the grid on PP, so a data rail also carries PP's load through every open gate, which the "
+        "Liberty does not hold (finding DR-19).")
+    lines += table(("Pin", "Direction", "Function or use", "Capacitance (fF)"), pin_rows(inputs, name, MUX_PINS))
+
+    width, height, backend, reason = frame_text(inputs, sources, name, 2)
+    lines += heading("3. Frame and area", "=")
+    lines += paragraph(
+        f"The cell is two bit pitches wide and one unithd row tall, {width:.2f} by {height:.2f} um "
+        f"({width * height:.2f} um2), because its 24 devices need six diffusion strips per band (finding "
+        "DR-17). A partial-product row therefore takes two rows of muxes, even and odd bits, with a tap after "
+        "every mux. The selects run on met1 and met3 across the whole cell, so abutted muxes share them, and "
+        "two muxes of different select groups must never abut. The data pins and PP are met2 shapes inside "
+        f"the cell. It contains {count} transistors ({device_text(devices)}). The layout was drawn by {backend}, "
+        f'for the reason that the draw step recorded: "{reason}".')
+
+    lines += heading("4. Timing and energy", "=")
+    lines += paragraph(
+        f"The figures below are read from the Liberty at two of its grid points: {points_text(inputs.points)}. "
+        "Delay is the worse of the rising and falling PP over both senses of an arc, and energy the mean "
+        "internal energy of the rising and falling PP. Energy counts the supply only. Where a gate joins PP "
+        "to a data rail, that rail's driver charges PP and the supply's share can be negative (finding DR-20). "
+        "Delays are in ps and energies in fJ.")
+    rows = []
+    for pin in (*SELECTS, "Y", "YP"):
+        for point_name, slew, load in inputs.points:
+            row = [f"{pin} to PP", point_name]
+            for corner in corners:
+                library, cell = inputs.libraries[corner], cells[corner]
+                row += [number(liberty_arc_delay(library, cell, pin, "PP", slew, load) * 1e3),
+                        signed(liberty_energy(library, cell, pin, "PP", slew, load) * 1e3)]
+            rows.append(row)
+    lines += table(["Arc", "Point"] + [f"{corner} {figure}" for corner in corners for figure in ("delay", "energy")],
+                   rows)
+
+    lines += leakage_section(inputs, name)
+    lines += balance_section(inputs, ("booth_mux6_pp_mismatch",),
+                             "with PP loaded by one compressor input and a slice height of met2. Mismatch is the "
+                             "difference of the worst rising and worst falling delay over their mean.",
+                             walk="every ordered pair of selects and two data edges under each data select")
+    lines += mux_comparison(inputs, name)
+
+    lines += source_section(inputs, 8, [
+        f"Timing, energy, leakage, capacitance: ``make lib``, {listed(inputs.liberty_files())}.",
+        f"Comparison: ``make compare``, {shown(Path(sources.points) / 'CORNER' / 'CELL' / 'result.json')} "
+        f"for {' and '.join(corners)} and all three circuits, and ``benches/mux2_1_tree.sp``.",
+        f"Balance: {report_run(inputs.report)}, {listed(report_files(sources.report))}.",
+        f"Size: ``make lef``, {listed([Path(sources.lef) / f'{name}.lef'])}.",
+        f"Transistors and widths: {listed([folder / f'{name}.cdl', folder / 'sizes.toml'])}.",
+        f"The kit's size and transistors: {listed([sources.kit_lef, sources.kit_cdl])}.",
+        f"Layout backend: ``make gds``, {listed([sources.layout_paths])}.",
+    ])
+    return lines
+
+
+def mux_comparison(inputs, name):
+    """Section 7: the mux beside mux2_1 and the two-level mux2_1 tree."""
+    sources = inputs.sources
+    corners = list(inputs.corners)
+    data = {name: ("Y", "YP"), MUX2_CELL: ("A0", "A1"), MUX2_TREE: ("Y", "YP")}
+    selects = {name: SELECTS, MUX2_CELL: ("S",), MUX2_TREE: ("TWO", "NEG")}
+    outputs = {name: "PP", MUX2_CELL: "X", MUX2_TREE: "PP"}
+    pins = {name: (*SELECTS, "Y", "Y_N", "YP", "YP_N"), MUX2_CELL: ("A0", "A1", "S"),
+            MUX2_TREE: ("Y", "Y_N", "YP", "YP_N", "TWO", "NEG")}
+    kinds = (name, MUX2_CELL, MUX2_TREE)
+    results = {}
+    for corner in corners:
+        for kind in kinds:
+            results[(corner, kind)] = read_result(sources.points, corner, kind, inputs.points,
+                                                  pins[kind], ())
+
+    def slowest(corner, kind, group, k):
+        return max(result_arc(results[(corner, kind)], pin, outputs[kind], k)["delay"] for pin in group[kind])
+
+    def row(label, figure):
+        return (label, *(figure(corner, kind) for corner in corners for kind in kinds))
+
+    rows = []
+    for k, (point_name, _, _) in enumerate(inputs.points):
+        rows.append(row(f"Data to output delay, {point_name} (ps)",
+                        lambda corner, kind, k=k: number(slowest(corner, kind, data, k) * 1e3)))
+    for k, (point_name, _, _) in enumerate(inputs.points):
+        rows.append(row(f"Select to output delay, {point_name} (ps)",
+                        lambda corner, kind, k=k: number(slowest(corner, kind, selects, k) * 1e3)))
+
+    def capacitance(corner, kind):
+        pin = greatest_pin(results[(corner, kind)]["capacitance"], pins[kind])
+        return f"{number(results[(corner, kind)]['capacitance'][pin] * 1e3)} ({pin})"
+
+    rows.append(row("Greatest input capacitance (fF)", capacitance))
+    rows.append(row("Mean leakage (pW)", lambda corner, kind: number(spread(results[(corner, kind)]["leakage"])[0] * 1e3)))
+
+    kit_width, kit_height = lef_size(sources.kit_lef, MUX2_CELL)
+    kit_devices = sum(transistors(sources.kit_cdl, MUX2_CELL).values())
+    width, height = lef_size(Path(sources.lef) / f"{name}.lef", name)
+    devices = sum(transistors(Path(sources.cells) / name / f"{name}.cdl", name).values())
+    lines = heading(f"7. Comparison with {MUX2_CELL} and a two-level mux2_1 tree", "=")
+    lines += paragraph(
+        f"The mux, the kit's {MUX2_CELL} and a tree of three mux2_1 in two levels "
+        "(``benches/mux2_1_tree.sp``: TWO picks Y or YP on both rails, NEG the true or the complement result) "
+        "were measured by the same characteriser at the datasheet points, each on its own ``signoff extract`` "
+        "netlist. The tree selects +-Y and +-YP as the conventional scheme does, and the +0 and -0 rows would "
+        "need one gate more, which is not counted. Delays are the worst over the data inputs or over the select "
+        "inputs, edges and senses. The mux's select edges move two selects at once. Every input is an ideal "
+        "ramp, so the mux's data delay leaves out its driver, which also carries PP's load through the open "
+        "gate (finding DR-19), where mux2_1 drives its output from its own stage. Energy is not compared, "
+        "because the mux's data path draws its energy from the data rails, which the supply figure of section 4 "
+        "does not hold.")
+    lines += table(("Figure", *(f"{label} {corner}" for corner in corners for label in ("mux6", "mux2_1", "tree"))),
+                   rows)
+    lines += paragraph(
+        f"The mux takes {width * height:.2f} um2 and {devices} transistors, mux2_1 "
+        f"{kit_width * kit_height:.2f} um2 and {kit_devices}, and the tree three times that, "
+        f"{3 * kit_width * kit_height:.2f} um2 and {3 * kit_devices}. The kit's PMOS are pfet_01v8_hvt and ours "
+        "plain pfet_01v8, so the leakage is not like for like.")
+    return lines
+
+
+def encoder_page(inputs, name):
+    sources = inputs.sources
+    corners = list(inputs.corners)
+    cells = inputs.cells(name)
+    folder = Path(sources.cells) / name
+    devices = transistors(folder / f"{name}.cdl", name)
+    count = sum(devices.values())
+    lines = heading(name, "=", over=True)
+
+    lines += heading("1. Design", "=")
+    lines += paragraph(
+        f"{name} is the encoder of {BOOTH_SECTION}. It reads the multiplier triplet M2 M1 M0 and the "
+        "multiplicand sign Y15 and drives the one-hot selects SEL0 to SEL5 (+0, +M, +2M, -2M, -M, -0), NEG (the "
+        "S column) and E (the E column). M1 and M0 are predecoded once into Q (00), P_N (not 11) and X_N "
+        "(M1 = M0), and each select is a NOR2 of one of them with M2 or M2_N. E is the inverted sign of the "
+        "selected 17-bit row, P_N & Y15 when M2 is high and Q | !Y15 when it is low. The cell has 16 gates: "
+        "four inverters, eight NOR2, three NAND2 and one AOI22. Every device has one finger of L = 0.15 um. "
+        f"The widths are {read_widths(folder, ENCODER_GROUPS)}.")
+
+    lines += heading("2. Pins", "=")
+    lines += paragraph("The cell has the pins below. Capacitance is the tt Liberty's mean of the rising and "
+                       "falling input.")
+    lines += table(("Pin", "Direction", "Function or use", "Capacitance (fF)"), pin_rows(inputs, name, ENCODER_PINS))
+
+    width, height, backend, reason = frame_text(inputs, sources, name, 3)
+    lines += heading("3. Frame and area", "=")
+    lines += paragraph(
+        f"The cell is three bit pitches wide and one unithd row tall, {width:.2f} by {height:.2f} um "
+        f"({width * height:.2f} um2), because its PMOS network needs six diffusion strips (finding DR-18). One "
+        f"encoder starts each partial-product row. It contains {count} transistors ({device_text(devices)}), "
+        f"{width * height / count:.2f} um2 each. The layout was drawn by {backend}, for the reason that the "
+        f'draw step recorded: "{reason}".')
+
+    lines += heading("4. Timing and energy", "=")
+    lines += paragraph(
+        f"The figures below are read from the Liberty at two of its grid points: {points_text(inputs.points)}. "
+        "For each output the slowest input is given, with the worse of the rising and falling output over both "
+        "senses. A select line of a whole partial-product row is longer than the Liberty's 30 fF, so the flow "
+        "buffers it (finding DR-21). Delays are in ps.")
+    rows = []
+    for output, pins in ENCODER_OUTPUTS.items():
+        for point_name, slew, load in inputs.points:
+            row = [output, point_name]
+            for corner in corners:
+                pin, delay = arc_worst(inputs.libraries[corner], cells[corner], pins, output, slew, load)
+                row += [pin, number(delay * 1e3)]
+            rows.append(row)
+    lines += table(["Output", "Point"] + [f"{corner} {figure}" for corner in corners for figure in ("from", "delay")],
+                   rows)
+
+    lines += leakage_section(inputs, name)
+    lines += source_section(inputs, 6, [
+        f"Timing, leakage, capacitance: ``make lib``, {listed(inputs.liberty_files())}.",
+        f"Size: ``make lef``, {listed([Path(sources.lef) / f'{name}.lef'])}.",
+        f"Transistors and widths: {listed([folder / f'{name}.cdl', folder / 'sizes.toml'])}.",
+        f"Layout backend: ``make gds``, {listed([sources.layout_paths])}.",
+    ])
+    return lines
+
+
 def tap_page(inputs, name):
     sources = inputs.sources
     corners = list(inputs.corners)
@@ -1028,7 +1339,7 @@ def tap_page(inputs, name):
 
 
 PAGES = {"udslice_tap": tap_page, "udslice_csa_static_x1": compressor_page, DCVS_SUM: dcvs_page,
-         DCVS_CARRY: dcvs_page}
+         DCVS_CARRY: dcvs_page, MUX_CELL: mux_page, ENCODER_CELL: encoder_page}
 
 
 def pages(sources, names=None):

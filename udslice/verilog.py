@@ -8,6 +8,7 @@ import re
 import sys
 from pathlib import Path
 
+from .char.characterise import CharError, settings
 from .function import IDENTIFIER, Function, FunctionError
 from .liberty import LibertyError, lookup, read
 
@@ -42,7 +43,10 @@ class VerilogError(ValueError):
 # with the negative_unate arc's delays where it inverts it. An input with a
 # single such state gets a plain path without its condition. A differential
 # cell's complement rail X_N of an input X has no place in the function, so
-# its paths take X's side states with the sense turned over.
+# its paths take X's side states with the sense turned over. Of a group of
+# one-hot inputs exactly one is high: such an input moves against another
+# of the group, its conditions name only the other inputs, and the side
+# states of every other input keep the group one-hot.
 
 def number_text(value):
     text = f"{value:.12f}".rstrip("0").rstrip(".")
@@ -69,10 +73,26 @@ def rail_of(name, support, order):
     return None
 
 
-def output_paths(cell, pin, function, order, point, unit_ns):
+def onehot_senses(function, related, onehot, state):
+    """Senses of the output when related moves against each other one-hot input, the rest at state."""
+    senses = set()
+    for partner in onehot:
+        if partner == related:
+            continue
+        group = {name: 0 for name in onehot}
+        for start in (0, 1):
+            before = {**state, **group, related: start, partner: 1 - start}
+            after = {**before, related: 1 - start, partner: start}
+            low, high = function.evaluate(before), function.evaluate(after)
+            if low != high:
+                senses.add("positive_unate" if (high > low) == (start == 0) else "negative_unate")
+    return senses
+
+
+def output_paths(cell, pin, function, order, point, unit_ns, onehot=()):
     """[(condition, path, delays)] of one output, in input order then side state."""
     what = f"{cell.name} pin {pin.name}"
-    support = function.support(order)
+    support = [name for name in order if name in function.support(order) or name in onehot]
     rails = {name: rail_of(name, support, order) for name in order if rail_of(name, support, order)}
 
     # arcs by related pin and sense
@@ -101,14 +121,23 @@ def output_paths(cell, pin, function, order, point, unit_ns):
     drivers = [name for name in order if name in support or (name in rails and any(key[0] == name for key in arcs))]
     for related in drivers:
         true = rails.get(related, related)
-        others = [name for name in support if name != true]
+        others = [name for name in support if name != true and not (true in onehot and name in onehot)]
         states = []
         for levels in itertools.product((0, 1), repeat=len(others)):
             state = dict(zip(others, levels))
-            low, high = function.evaluate({**state, true: 0}), function.evaluate({**state, true: 1})
-            if low == high:
-                continue
-            sense = "positive_unate" if high else "negative_unate"
+            if true in onehot:
+                # with the side state fixed, the output's level after the pin rises is its own, so one sense
+                senses = onehot_senses(function, true, onehot, state)
+                if not senses:
+                    continue
+                sense = senses.pop()
+            else:
+                if onehot and sum(state[name] for name in onehot) != 1:
+                    continue
+                low, high = function.evaluate({**state, true: 0}), function.evaluate({**state, true: 1})
+                if low == high:
+                    continue
+                sense = "positive_unate" if high else "negative_unate"
             if related in rails:
                 sense = turned[sense]
             key = (related, sense) if (related, sense) in arcs else (related, "non_unate")
@@ -147,8 +176,8 @@ def port_lines(names, width):
     return [f"    {name:<{width}}," for name in names[:-1]] + [f"    {names[-1]}"]
 
 
-def module(cell, source, point_text, point, unit_ns):
-    """Verilog text of one cell."""
+def module(cell, source, point_text, point, unit_ns, onehot=()):
+    """Verilog text of one cell. onehot names its inputs of which exactly one is high."""
     where = cell.group.where()
     check_name(cell.name, "cell name", where)
     for kind in UNWRITTEN:
@@ -182,7 +211,10 @@ def module(cell, source, point_text, point, unit_ns):
         except FunctionError as error:
             raise VerilogError(str(error)) from None
         assigns.append((pin.name, function.verilog()))
-        paths += output_paths(cell, pin, function, inputs, point, unit_ns)
+        unknown = [name for name in onehot if name not in inputs]
+        if unknown:
+            raise VerilogError(f"{where}: {cell.name} has no input {unknown[0]} of its one-hot group")
+        paths += output_paths(cell, pin, function, inputs, point, unit_ns, onehot)
 
     guard = f"{cell.name.upper()}_V"
     lines = [
@@ -247,19 +279,26 @@ def module(cell, source, point_text, point, unit_ns):
     return "\n".join(lines) + "\n"
 
 
-def generate(liberty, slew_ns=SLEW_NS, load_pf=LOAD_PF):
-    """{cell name: Verilog text} of every cell of a Liberty file."""
+def generate(liberty, slew_ns=SLEW_NS, load_pf=LOAD_PF, onehot=None):
+    """{cell name: Verilog text} of every cell of a Liberty file. onehot maps a cell to its one-hot inputs."""
     library = read(liberty)
     unit_ns = library.time_unit_ns()
     point = (slew_ns / unit_ns, load_pf / library.load_unit_pf())
     point_text = f"{slew_ns:g} ns input slew and {load_pf:g} pF output load"
     source = Path(liberty).name
-    return {name: module(cell, source, point_text, point, unit_ns) for name, cell in library.cells.items()}
+    onehot = onehot or {}
+    return {name: module(cell, source, point_text, point, unit_ns, onehot.get(name, ()))
+            for name, cell in library.cells.items()}
 
 
-def write(liberty, out, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+def onehot_groups(settings):
+    """{cell: one-hot inputs} from the characteriser's cell descriptions."""
+    return {name: list(entry["onehot"]) for name, entry in settings.get("cell", {}).items() if entry.get("onehot")}
+
+
+def write(liberty, out, slew_ns=SLEW_NS, load_pf=LOAD_PF, onehot=None):
     """Write OUT/CELL.v for every cell, after every cell has been generated."""
-    texts = generate(liberty, slew_ns, load_pf)
+    texts = generate(liberty, slew_ns, load_pf, onehot)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
@@ -283,8 +322,8 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=LOAD_PF, help=f"output load of the specify delays in pF (default {LOAD_PF:g})")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.liberty, arguments.out, arguments.slew, arguments.load)
-    except (LibertyError, VerilogError) as error:
+        write(arguments.liberty, arguments.out, arguments.slew, arguments.load, onehot_groups(settings()))
+    except (LibertyError, VerilogError, CharError) as error:
         print(f"udslice.verilog: {error}", file=sys.stderr)
         return 1
     return 0

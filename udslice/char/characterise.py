@@ -15,9 +15,13 @@ from . import logic, spice
 
 SETTINGS = Path(__file__).resolve().parent / "library.toml"
 EDGE_AT = 0.1e-9            # s, input edge start
-STEP = 5e-12                # s, largest transient step
+STEP = 5e-12                # s, largest transient step at the light loads
+STEP_SLOW = 20e-12          # s, largest step at the heaviest loads
+EDGE_POINTS = 20            # steps at least over the load's share of an output edge
+LOAD_TIME = 10e-9           # s per pF, the load's share of an output edge
 STEPS = 2000                # transient points at most, for the longest windows
-SETTLE = (3e-9, 150e-9)     # s, and s per pF: window after the input ramp
+SETTLE = (2e-9, 60e-9)      # s, and s per pF: window after the input ramp
+TIE = 1e-5                  # relative, the precision of ngspice's echo of a delay
 RESULT = re.compile(r"^(RUN|PICK|LEAK)\s+(\d+)\s+(.*)$")
 
 
@@ -53,12 +57,24 @@ class Cell:
     outputs: dict
     supplies: dict
     complements: dict = field(default_factory=dict)   # true input: its complement rail
+    onehot: list = field(default_factory=list)        # inputs of which exactly one is high
+    passed: dict = field(default_factory=dict)        # output: Function, true where an input drives it
 
     @classmethod
     def read(cls, name, netlist, table):
         entry = description(name, table)
         cell = cls(name, Path(netlist), list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
-                   dict(entry["supplies"]), dict(entry.get("complements", {})))
+                   dict(entry["supplies"]), dict(entry.get("complements", {})), list(entry.get("onehot", [])))
+        for pin in cell.onehot:
+            if pin not in cell.inputs or pin in cell.complements:
+                raise CharError(f"{name}: one-hot pin {pin} is not an input without a complement rail")
+        for output, text in dict(entry.get("passed", {})).items():
+            if output not in cell.outputs:
+                raise CharError(f"{name}: passed names {output}, which is not an output")
+            try:
+                cell.passed[output] = logic.Function(text, cell.inputs, f"{name} passed {output}")
+            except logic.LogicError as error:
+                raise CharError(str(error)) from None
         rails = list(cell.complements.values())
         for pin, rail in cell.complements.items():
             if pin not in cell.inputs:
@@ -114,10 +130,14 @@ class Plan:
         self.slew_levels = (float(thresholds["slew_low"]), float(thresholds["slew_high"]))
         self.settled = float(thresholds["settled"])
 
-        self.arcs = logic.arcs(cell.inputs, cell.outputs)
+        try:
+            self.arcs = logic.arcs(cell.inputs, cell.outputs, cell.onehot)
+        except logic.LogicError as error:
+            raise CharError(f"{cell.name}: {error}") from None
         if reverse_states:
             for arc in self.arcs:
                 arc.states.reverse()
+                arc.partners.reverse()
         self.functions = {output: logic.Function(text) for output, text in cell.outputs.items()}
 
         # table points
@@ -140,7 +160,8 @@ class Plan:
                         self.screen_runs.append(self.new_run(number, state, point, label))
                 for point in self.points:
                     self.sweep_runs.append(self.new_run(number, state, point))
-        self.leakage_states = logic.states(cell.inputs)
+        allowed = logic.legal(cell.onehot)
+        self.leakage_states = [state for state in logic.states(cell.inputs) if allowed(state)]
 
     def new_run(self, arc, state, point, screen=""):
         count = len(self.screen_runs) + len(self.sweep_runs)
@@ -183,16 +204,29 @@ class Plan:
         return lines
 
     def window(self, run):
+        """(ramp, stop, step) of a run. The step grows with the load, up to STEP_SLOW, because the long
+        windows of the heavy loads cost most of the time and their output edges are slow."""
         ramp = run.slew / (self.slew_levels[1] - self.slew_levels[0])
         stop = EDGE_AT + ramp + SETTLE[0] + SETTLE[1] * run.load * 1e12
-        return ramp, stop, max(STEP, stop / STEPS)
+        edge = LOAD_TIME * run.load * 1e12 / EDGE_POINTS
+        return ramp, stop, max(STEP, min(STEP_SLOW, edge), stop / STEPS)
 
     def levels(self, run):
-        """{pin: (before, after)} as logic levels, for the run's arc and side state."""
+        """{pin: (before, after)} as logic levels, for the run's arc and side state. A one-hot partner
+        moves against the arc's pin."""
         arc = self.arcs[run.arc]
         side = arc.states[run.state]
+        partner = arc.partner(run.state)
         start = 0 if arc.input_edge == "rise" else 1
-        return {pin: (side[pin], side[pin]) if pin != arc.pin else (start, 1 - start) for pin in self.cell.inputs}
+        levels = {}
+        for pin in self.cell.inputs:
+            if pin == arc.pin:
+                levels[pin] = (start, 1 - start)
+            elif pin == partner:
+                levels[pin] = (1 - start, start)
+            else:
+                levels[pin] = (side[pin], side[pin])
+        return levels
 
     def transient(self, run):
         arc, vdd = self.arcs[run.arc], self.corner.vdd
@@ -299,7 +333,7 @@ class Plan:
             if values is None or len(values) != 8 or not all(map(math.isfinite, values)):
                 arc = self.arcs[run.arc]
                 raise CharError(f"{self.cell.name} at {self.corner.name}: arc {arc.name} under "
-                                f"{logic.state_text(arc.states[run.state])} at slew {run.slew * 1e9:g} ns, load "
+                                f"{arc.side(run.state)} at slew {run.slew * 1e9:g} ns, load "
                                 f"{run.load * 1e12:g} pF gave no figure ({' '.join(words)}): an edge did not "
                                 "cross its threshold")
             results[number] = self.figures(run, values)
@@ -314,7 +348,7 @@ class Plan:
                                 if run.arc == number and run.screen == label]
                     if any(result is None for result in screened):
                         raise CharError(f"{self.cell.name}: a screening run of arc {arc.name} is missing")
-                    if int(pick) != worst(screened, "delay")["state"]:
+                    if not agrees(int(pick), screened):
                         raise CharError(f"{self.cell.name}: ngspice picked side state {int(pick)} for arc {arc.name} "
                                         f"at the {label} point, the results give {worst(screened, 'delay')['state']}")
 
@@ -349,13 +383,15 @@ class Plan:
         target = vdd if arc.output_edge == "rise" else 0.0
         if abs(final - target) > self.settled * vdd:
             raise CharError(f"{self.cell.name} at {self.corner.name}: arc {arc.name} under "
-                            f"{logic.state_text(arc.states[run.state])} ends at {final:.3f} V, not within "
+                            f"{arc.side(run.state)} ends at {final:.3f} V, not within "
                             f"{self.settled:.0%} of {target:g} V")
         _, stop, _ = self.window(run)
 
         # Supply energy less leakage and the loads that the supply charged. An
-        # edge that moves several outputs shares its energy among them, so a
-        # power tool that adds every output's arc counts it once.
+        # output that a pass gate joins to an input is charged by that input's
+        # driver, not the supply. An edge that moves several outputs shares its
+        # energy among them, so a power tool that adds every output's arc counts
+        # it once.
         levels = self.levels(run)
         before = {pin: level[0] for pin, level in levels.items()}
         after = {pin: level[1] for pin, level in levels.items()}
@@ -363,7 +399,8 @@ class Plan:
         for output, function in self.functions.items():
             if function(after) != function(before):
                 moved += 1
-            if function(after) > function(before):
+            driven_by_input = output in self.cell.passed and self.cell.passed[output](after)
+            if function(after) > function(before) and not driven_by_input:
                 charged += (run.load if output == arc.output else self.loads[0]) * vdd * vdd
         supplied = -charge * vdd
         leaking = -0.5 * (leak_before + leak_after) * vdd * stop
@@ -387,8 +424,8 @@ class Plan:
                 if row:
                     whole.append(row)
         return {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "output_edge": arc.output_edge,
-                "states": [logic.state_text(state) for state in arc.states],
-                "worst_states": [[logic.state_text(arc.states[k]) for k in row] for row in states],
+                "states": [arc.side(number) for number in range(len(arc.states))],
+                "worst_states": [[arc.side(k) for k in row] for row in states],
                 "delay_ns": scaled(delay, 1e9), "slew_ns": scaled(slew, 1e9), "energy_pj": scaled(energy, 1e12)}
 
     def capacitance(self, results):
@@ -410,6 +447,16 @@ class Plan:
             rise, fall = (sum(edges[edge]) / len(edges[edge]) / self.corner.vdd * 1e12 for edge in ("rise", "fall"))
             capacitance[pin] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
         return capacitance
+
+
+def agrees(pick, screened):
+    """Whether ngspice's pick is the slowest screened state. ngspice compares full-precision delays and
+    echoes six digits, so a pick that ties the slowest within that precision agrees too."""
+    picked = [result for result in screened if result["state"] == pick]
+    if not picked:
+        return False
+    slowest = worst(screened, "delay")["delay"]
+    return picked[0]["delay"] >= slowest - TIE * abs(slowest)
 
 
 def worst(results, key):

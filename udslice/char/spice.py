@@ -111,7 +111,7 @@ def ports(netlist, cell):
         text = netlist.read_text()
     except OSError as error:
         raise SpiceError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}((?:\s+[^\s=]+)*)\s*$", text)
+    match = re.search(rf"(?im)^\.subckt[ \t]+{re.escape(cell)}((?:[ \t]+[^\s=]+)*)[ \t]*$", text)
     if match is None:
         raise SpiceError(f"{netlist}: no .subckt {cell}")
     if not re.search(r"(?im)^\.ends\b", text[match.end():]):

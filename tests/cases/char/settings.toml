@@ -38,3 +38,10 @@ inputs      = ["A", "B", "C"]
 complements = { A = "A_N", B = "B_N", C = "C_N" }
 outputs     = { Y = "(A&B) | (A&C) | (B&C)", Y_N = "!((A&B) | (A&C) | (B&C))" }
 supplies    = { VDD = "primary_power", VSS = "primary_ground", VPB = "nwell", VNB = "pwell" }
+
+[cell.test_select3]
+inputs   = ["S0", "S1", "S2", "D"]
+onehot   = ["S0", "S1", "S2"]
+outputs  = { Y = "(S1&D) | S2" }
+passed   = { Y = "S1" }
+supplies = { VDD = "primary_power", VSS = "primary_ground", VPB = "nwell", VNB = "pwell" }

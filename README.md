@@ -44,11 +44,13 @@ The steps can also be run one at a time. The ones that take time print it.
 |-------------------|-----------------------------------------------------------------------|
 | `make gds`        | draws every cell into `build/gds/`                                    |
 | `make lef`        | draws the cells and writes their LEF into `build/lef/`                |
-| `make extract`    | `signoff extract` of our cells and of sky130_fd_sc_hd__fa_1           |
+| `make extract`    | `signoff extract` of our cells and of the kit's fa_1 and mux2_1       |
 | `make lib`        | characterises every cell at tt and ss into `build/lib/`               |
 | `make verilog`    | writes the Verilog models from the tt Liberty into `build/verilog/`   |
-| `make compare`    | measures fa_1 and the compressor at the datasheet points              |
+| `make compare`    | measures our cells, fa_1, mux2_1 and a mux2_1 tree at the datasheet points |
 | `make block`      | places and routes the block of `block/` with OpenROAD                 |
+| `make booth`      | counts the partial-product bits and checks the Booth model's products |
+| `make table1`     | simulates the extracted encoder and mux against Table I at tt and ss  |
 | `make datasheets` | writes the datasheets into `build/datasheets/` after a signoff run    |
 | `make views`      | copies the built LEF, Liberty and Verilog over the committed ones     |
 | `make docs`       | copies the built datasheets over those in `doc/datasheets/`           |
@@ -65,14 +67,14 @@ They are listed in `signoff/pending`, which `make test` prints.
 The library holds the cells below in this release. Every other cell of the
 plan is listed in `signoff/pending`.
 
-| Cell                    | Function                                   | Size (um)    | Pins                      |
-|-------------------------|--------------------------------------------|--------------|---------------------------|
-| Cell                        | Function                                   | Size (um)   | Pins                                      |
-|-----------------------------|--------------------------------------------|-------------|-------------------------------------------|
-| `udslice_tap`               | nwell and substrate tie, row end           | 0.92 x 2.72 | VDD VSS                                   |
-| `udslice_csa_static_x1`     | 28-transistor static mirror 3:2 compressor | 7.82 x 2.72 | A B C S CO VDD VSS VPB VNB                |
-| `udslice_csa_dcvs_sum_x1`   | DCVS XOR3 sum slice, 16 transistors        | 7.82 x 2.72 | A A_N B B_N C C_N S S_N VDD VSS VPB VNB   |
-| `udslice_csa_dcvs_carry_x1` | DCVS majority carry slice, 14 transistors  | 7.82 x 2.72 | A A_N B B_N C C_N CO CO_N VDD VSS VPB VNB |
+| Cell                        | Function                                   | Size (um)    | Pins                                          |
+|-----------------------------|--------------------------------------------|--------------|-----------------------------------------------|
+| `udslice_tap`               | nwell and substrate tie, row end           | 0.92 x 2.72  | VDD VSS                                       |
+| `udslice_csa_static_x1`     | 28-transistor static mirror 3:2 compressor | 7.82 x 2.72  | A B C S CO VDD VSS VPB VNB                    |
+| `udslice_csa_dcvs_sum_x1`   | DCVS XOR3 sum slice, 16 transistors        | 7.82 x 2.72  | A A_N B B_N C C_N S S_N VDD VSS VPB VNB       |
+| `udslice_csa_dcvs_carry_x1` | DCVS majority carry slice, 14 transistors  | 7.82 x 2.72  | A A_N B B_N C C_N CO CO_N VDD VSS VPB VNB     |
+| `udslice_booth_enc_x1`      | Table I Booth encoder, 60 transistors      | 23.46 x 2.72 | M2 M1 M0 Y15 SEL0..SEL5 NEG E VDD VSS VPB VNB |
+| `udslice_booth_mux6_x1`     | one-hot 6:1 Booth select, 24 transistors   | 15.64 x 2.72 | SEL0..SEL5 Y Y_N YP YP_N PP VDD VSS VPB VNB   |
 
 Each cell is defined in `cells/NAME/` by its schematic `NAME.cdl`, its
 sizes `sizes.toml` and its layout recipe `layout.py`. The recipe places and
@@ -114,6 +116,21 @@ that the cell's own met1 keeps clear. In the carry slice the riser of the
 upper node steps 0.18 um left at its foot: with the via on the row above
 its contact, the router found no access to pin C_N (DRT-0073).
 
+The Booth encoder and select mux follow Table I of the paper, whose
+selection, S and E columns are held once in `udslice/booth.py`. The encoder
+predecodes M1 and M0 into Q (00), P_N (not 11) and X_N (M1 = M0) and makes
+each select with a NOR2 of one of them and M2 or M2_N. It is three bit
+pitches wide, because its PMOS network needs six diffusion strips (finding
+DR-18), and is drawn by the table-driven gate row of `udslice/layout/gates.py`.
+The mux is two bit pitches wide (finding DR-17), so a partial-product row
+takes two rows of muxes, even and odd bits, with a tap after every mux. Its
+six selects run across the whole cell on the tracks of
+`[tracks.booth_select]` in `rules/frame.toml`, so abutted muxes share them,
+and its data pins and PP are met2 shapes. `udslice_booth_mux6_row4` is four
+muxes with taps between them, listed for signoff like the DCVS pair: its
+selects are labelled on the first mux only, so LVS shows the others joined
+by abutment and by the wires that the composer carries over the taps.
+
 Slices with plain pfet_01v8 draw an hvtp strip on the VDD rail, so they
 abut the kit's hd cells, whose hvtp reaches their VDD edge. This limits
 their PMOS to 0.865 um per finger (finding DR-12 in
@@ -135,6 +152,8 @@ is drawn by gdstk:
 | `udslice_csa_static_x1`     | gdstk   | the kit's PDKMaster technology has no layer for npc                |
 | `udslice_csa_dcvs_sum_x1`   | gdstk   | the kit's PDKMaster technology has no layer for npc                |
 | `udslice_csa_dcvs_carry_x1` | gdstk   | the kit's PDKMaster technology has no layer for npc                |
+| `udslice_booth_enc_x1`      | gdstk   | the kit's PDKMaster technology has no layer for npc                |
+| `udslice_booth_mux6_x1`     | gdstk   | the kit's PDKMaster technology has no layer for npc                |
 
 It also places a licon with 0.12 um of diffusion past it where the slices
 use the kit's 0.06 um (licon.5c), and it writes net labels only at the
@@ -170,6 +189,15 @@ rail is not lost, and the rail carries no internal power of its own, which
 would count the edge twice. Its capacitance is measured from its own
 source.
 
+The Booth mux takes one-hot selects, named in `library.toml` as `onehot`.
+A select never moves alone: each select arc is run with the select that it
+replaces moving the other way at the same instant, over every such partner
+and data state, as signoff's `arcs` check moves them, and only one-hot
+states are run or screened. A select that PP follows where its data is high
+gets a positive arc and one that PP opposes a negative arc. Where a gate
+joins PP to a data rail (`passed` in `library.toml`), the rail's driver
+charges the load, so the supply energy keeps the load's CV^2 there.
+
 An arc's table holds the slowest side state at each point. Where one input
 edge moves several outputs (A rising with B = 1 and C = 0 moves S and CO),
 its energy is shared equally among them, so a power tool that adds every
@@ -181,7 +209,10 @@ The Verilog models in `verilog/` are written from the tt Liberty by
 `udslice/verilog.py`, with specify delays read at 0.04 ns input slew and
 2.5 fF load. An input that reaches a non-unate output has one conditional
 path for each side state, as in the kit's own models. A complement rail
-`X_N` of an input `X` takes the paths of `X` with the polarity turned over. LEF, Liberty and
+`X_N` of an input `X` takes the paths of `X` with the polarity turned over.
+A one-hot select's paths move it against another select, with conditions on
+the data inputs only, and every other input's conditions keep the selects
+one-hot. LEF, Liberty and
 Verilog are committed, and signoff's `rebuilt` check compares them with a
 fresh build (`make views` refreshes them). The datasheets in
 `doc/datasheets/` are written by `udslice/datasheet.py` and set each cell
@@ -201,7 +232,10 @@ ends of every row. A slice must never end a row, because its hvtp end tab is
 narrower than hvtp.1 on its own (finding DR-16). A hook after the power grid
 places one static compressor under a VSS and one under a VDD met4 strap,
 the sum slice of the first DCVS compressor under a VDD strap and the carry
-slice of the second under a VSS strap. `block/under_strap.py` fails the
+slice of the second under a VSS strap. A Booth encoder drives four muxes
+that select a partial-product nibble from a multiplicand nibble, with kit
+inverters for the data rails, the encoder under a VDD and one mux under a
+VSS strap. `block/under_strap.py` fails the
 build unless a strap crosses at least one instance of each slice kind in
 the final DEF. Signoff's `routed` check runs DRC and LVS of the block.
 
@@ -293,6 +327,19 @@ signoff `drc`, `lvs`, `lef`, `abutment`, `original` and `pex`. These runs
 are not part of CI.
 
 ## 9. Known limits
+
+- The Booth mux's data pins see PP's load through every open gate, which
+  the Liberty's pin capacitance does not hold, so a timing tool is
+  optimistic for a weak driver of a data rail that feeds many rows
+  (finding DR-19). Its data path energy is drawn from the data rails and
+  is not in its supply figures (DR-20).
+- The X1 encoder is characterised to 30 fF per select. A select line of a
+  whole 17-bit row is about 52 fF and needs a buffer or an X2 encoder
+  (DR-21). When only M2 changes, the new select rises before the old one
+  falls, so two gates of a mux are on together for up to 1 ns at ss
+  (DR-22).
+- The mux's select wires run to both cell edges, so two muxes of different
+  select groups must never abut (DR-24).
 
 - The extracted tap has no well node, because Magic takes the ntap and
   ptap as wires. The tap bench `benches/tap_tie.sp` therefore models the
