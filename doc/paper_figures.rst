@@ -49,3 +49,41 @@ from the paper's or a product is wrong. Its output was:
      16 x 16, random, numpy seed 1   reduced    20000      0
 
    udslice.booth: pass
+
+2. Booth select
+===============
+
+Section IV-A of the paper selects each partial-product bit with a one-hot
+6:1 transmission-gate mux, so the critical path of the mux is two gate
+stages and no XOR stage complements the multiple. ``udslice_booth_mux6_x1``
+keeps that structure: a select edge passes the select inverter and the
+transmission gate, and a data edge the gate alone. The conventional rival
+is a two-level tree of the kit's mux2_1 (TWO picks Y or YP on both rails,
+NEG the true or complement result), which passes +-Y and +-YP only. The
+figures below come from the ``.ci/run`` of the tree committed as b90d151 on
+a clean clone on 2026-12-20 (``make compare``, tt, 40 ps input slew and
+2.5 fF load), each circuit measured by the same characteriser on its own
+``signoff extract`` netlist.
+
+========================================  =====  =======  ====================
+Figure                                    mux6   mux2_1   two-level mux2_1 tree
+========================================  =====  =======  ====================
+Gate stages, select to output, worst      2      3        5
+Gate stages, data to output               1      2        4
+Select to output delay, worst (ps)        93.4   316      608
+Data to output delay, worst (ps)          66.6   297      589
+========================================  =====  =======  ====================
+
+The stages of mux2_1 were counted from its schematic in the kit's CDL (a
+select inverter, the mux stage and the output inverter), and the tree's
+worst select (TWO) passes both levels. The paper gives the stage count, not
+a delay, so the stage count is the figure compared here, and ours matches
+it. Every input of the
+characteriser is an ideal ramp, so the mux's data delay leaves out its data
+driver, which also carries PP's load through the open gate (finding DR-19 in
+``doc/design_review.rst``). The same run's ``make table1`` simulated the
+extracted encoder driving the extracted mux for all 64 vectors of Table I
+(every triplet, both values of Y15 and every Y, YP pair) at tt and at ss, and
+all 128 matched. The paper's 15 % power reduction of the one-hot scheme was
+measured on its whole 90 nm multiplier and is not compared, because no
+multiplier is built here.

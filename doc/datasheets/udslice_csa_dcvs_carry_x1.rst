@@ -64,15 +64,15 @@ falling output. Delays and slews are in ps and energies in fJ.
 =========  =====  ========  =======  =========  ========  =======  =========
 Arc        Point  tt delay  tt slew  tt energy  ss delay  ss slew  ss energy
 =========  =====  ========  =======  =========  ========  =======  =========
-A to CO    light  371       118      27.7       691       205      26.6
-A to CO    heavy  446       273      27.5       786       391      26.0
-B to CO    light  333       117      23.6       661       201      23.5
+A to CO    light  371       118      27.4       691       205      26.5
+A to CO    heavy  446       273      27.4       786       391      25.9
+B to CO    light  333       117      23.6       661       201      23.6
 B to CO    heavy  438       269      23.4       739       384      22.4
-C to CO    light  335       120      25.2       617       211      24.5
-C to CO    heavy  431       269      25.6       727       385      23.8
-A to CO_N  light  381       118      27.5       712       202      26.6
-A to CO_N  heavy  458       274      27.6       810       392      26.2
-B to CO_N  light  342       117      23.6       640       199      23.7
+C to CO    light  335       120      25.3       617       211      24.4
+C to CO    heavy  431       269      25.6       727       386      23.8
+A to CO_N  light  381       118      27.6       712       202      26.6
+A to CO_N  heavy  458       274      27.6       810       392      26.1
+B to CO_N  light  342       117      23.7       640       199      23.6
 B to CO_N  heavy  439       270      23.5       766       386      22.5
 C to CO_N  light  332       116      23.9       634       198      23.8
 C to CO_N  heavy  430       270      24.0       730       386      22.8
@@ -130,10 +130,10 @@ Figure                             DCVS tt     static tt  fa_1 tt   DCVS ss     
 C to S delay, light (ps)           183         333        525       286         504        915
 C to S delay, heavy (ps)           329         486        639       473         717        1062
 A to CO delay, light (ps)          379         227        439       707         325        759
-A to CO delay, heavy (ps)          456         344        549       806         520        916
-Energy per transition, light (fJ)  47.7        13.0       13.9      44.5        10.5       11.1
-Energy per transition, heavy (fJ)  48.5        12.9       13.9      43.7        10.4       11.1
-Greatest input capacitance (fF)    5.73 (B_N)  8.48 (B)   7.43 (A)  5.64 (B_N)  8.37 (B)   7.25 (A)
+A to CO delay, heavy (ps)          456         344        549       806         520        915
+Energy per transition, light (fJ)  47.5        13.0       13.9      44.3        10.5       11.0
+Energy per transition, heavy (fJ)  48.3        12.9       13.9      43.5        10.4       11.1
+Greatest input capacitance (fF)    5.74 (B_N)  8.48 (B)   7.43 (A)  5.64 (B_N)  8.37 (B)   7.25 (A)
 Mean leakage (pW)                  148         218        37.0      871         1568       39.1
 =================================  ==========  =========  ========  ==========  =========  ========
 
@@ -164,4 +164,4 @@ The figures come from the runs and files below.
   ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit caaee26.
+The page was written by ``python -m udslice.datasheet`` from commit b90d151.

@@ -29,7 +29,7 @@ Pin  Direction  Function or use                          Capacitance (fF)
 ===  =========  =======================================  ================
 A    input      addend bit, true rail                    1.40
 A_N  input      addend bit, complement rail              1.39
-B    input      addend bit, true rail                    2.55
+B    input      addend bit, true rail                    2.56
 B_N  input      addend bit, complement rail              2.95
 C    input      addend bit, true rail, fast input        2.69
 C_N  input      addend bit, complement rail, fast input  2.51
@@ -64,18 +64,18 @@ falling output. Delays and slews are in ps and energies in fJ.
 ========  =====  ========  =======  =========  ========  =======  =========
 Arc       Point  tt delay  tt slew  tt energy  ss delay  ss slew  ss energy
 ========  =====  ========  =======  =========  ========  =======  =========
-A to S    light  456       128      34.3       842       235      32.5
-A to S    heavy  535       290      34.2       946       424      32.1
-B to S    light  299       97.3     20.7       489       150      17.1
-B to S    heavy  386       267      21.3       598       377      17.1
-C to S    light  176       82.5     12.1       276       121      9.41
-C to S    heavy  323       259      13.2       463       361      9.95
-A to S_N  light  460       131      34.3       851       237      32.5
-A to S_N  heavy  541       291      34.4       957       427      32.3
-B to S_N  light  310       98.1     20.7       505       151      17.1
-B to S_N  heavy  398       268      21.3       617       378      17.1
-C to S_N  light  184       84.2     12.1       288       124      9.46
-C to S_N  heavy  329       261      13.3       473       366      9.98
+A to S    light  456       128      34.1       842       235      32.3
+A to S    heavy  535       290      34.1       946       424      31.9
+B to S    light  299       97.3     20.6       489       150      16.8
+B to S    heavy  386       267      21.2       598       377      16.9
+C to S    light  176       82.5     11.9       276       121      9.28
+C to S    heavy  323       259      13.1       463       361      9.84
+A to S_N  light  460       131      34.2       851       237      32.4
+A to S_N  heavy  541       291      34.3       957       427      32.1
+B to S_N  light  310       98.1     20.6       505       151      16.9
+B to S_N  heavy  398       268      21.2       617       378      17.0
+C to S_N  light  184       84.2     12.1       288       124      9.35
+C to S_N  heavy  329       261      13.2       473       366      9.86
 ========  =====  ========  =======  =========  ========  =======  =========
 
 5. Leakage
@@ -130,10 +130,10 @@ Figure                             DCVS tt     static tt  fa_1 tt   DCVS ss     
 C to S delay, light (ps)           183         333        525       286         504        915
 C to S delay, heavy (ps)           329         486        639       473         717        1062
 A to CO delay, light (ps)          379         227        439       707         325        759
-A to CO delay, heavy (ps)          456         344        549       806         520        916
-Energy per transition, light (fJ)  47.7        13.0       13.9      44.5        10.5       11.1
-Energy per transition, heavy (fJ)  48.5        12.9       13.9      43.7        10.4       11.1
-Greatest input capacitance (fF)    5.73 (B_N)  8.48 (B)   7.43 (A)  5.64 (B_N)  8.37 (B)   7.25 (A)
+A to CO delay, heavy (ps)          456         344        549       806         520        915
+Energy per transition, light (fJ)  47.5        13.0       13.9      44.3        10.5       11.0
+Energy per transition, heavy (fJ)  48.3        12.9       13.9      43.5        10.4       11.1
+Greatest input capacitance (fF)    5.74 (B_N)  8.48 (B)   7.43 (A)  5.64 (B_N)  8.37 (B)   7.25 (A)
 Mean leakage (pW)                  148         218        37.0      871         1568       39.1
 =================================  ==========  =========  ========  ==========  =========  ========
 
@@ -164,4 +164,4 @@ The figures come from the runs and files below.
   ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit caaee26.
+The page was written by ``python -m udslice.datasheet`` from commit b90d151.

@@ -25,7 +25,7 @@ Pin  Direction  Function or use                 Capacitance (fF)
 ===  =========  ==============================  ================
 A    input      addend bit                      6.96
 B    input      addend bit                      8.47
-C    input      addend bit                      4.56
+C    input      addend bit                      4.57
 S    output     sum, A ^ B ^ C                  n/a
 CO   output     carry, majority of A, B and C   n/a
 VDD  supply     power rail, top edge            n/a
@@ -55,18 +55,18 @@ falling output. Delays and slews are in ps and energies in fJ.
 =======  =====  ========  =======  =========  ========  =======  =========
 Arc      Point  tt delay  tt slew  tt energy  ss delay  ss slew  ss energy
 =======  =====  ========  =======  =========  ========  =======  =========
-A to S   light  354       78.8     12.2       533       117      9.95
-A to S   heavy  511       256      12.2       744       359      9.88
-B to S   light  361       78.9     13.5       544       117      10.7
-B to S   heavy  520       257      13.3       755       360      10.7
-C to S   light  333       78.8     12.6       505       117      9.96
-C to S   heavy  488       256      12.4       718       359      10.1
-A to CO  light  227       77.7     12.9       325       114      10.4
-A to CO  heavy  344       257      13.0       520       360      10.5
-B to CO  light  239       77.8     13.8       344       115      11.2
-B to CO  heavy  357       257      13.5       536       360      11.0
-C to CO  light  201       77.7     12.9       290       114      10.4
-C to CO  heavy  342       257      12.8       508       360      10.3
+A to S   light  354       78.8     12.2       533       117      9.74
+A to S   heavy  511       256      12.1       744       359      9.82
+B to S   light  361       78.9     13.4       544       117      10.9
+B to S   heavy  520       257      13.2       755       360      10.7
+C to S   light  333       78.8     12.6       505       117      10.3
+C to S   heavy  488       256      12.4       718       359      10.0
+A to CO  light  227       77.7     13.0       325       114      10.4
+A to CO  heavy  344       257      12.9       520       360      10.4
+B to CO  light  239       77.8     13.8       344       115      11.1
+B to CO  heavy  357       257      13.4       536       360      11.0
+C to CO  light  201       77.7     12.8       290       114      10.3
+C to CO  heavy  342       257      12.7       508       360      10.3
 =======  =====  ========  =======  =========  ========  =======  =========
 
 5. Leakage
@@ -113,8 +113,8 @@ Figure                             udslice tt  fa_1 tt   udslice ss  fa_1 ss
 C to S delay, light (ps)           333         525       504         915
 C to S delay, heavy (ps)           486         639       717         1062
 A to CO delay, light (ps)          227         439       325         759
-A to CO delay, heavy (ps)          344         549       520         916
-Energy per transition, light (fJ)  13.0        13.9      10.5        11.1
+A to CO delay, heavy (ps)          344         549       520         915
+Energy per transition, light (fJ)  13.0        13.9      10.5        11.0
 Energy per transition, heavy (fJ)  12.9        13.9      10.4        11.1
 Greatest input capacitance (fF)    8.48 (B)    7.43 (A)  8.37 (B)    7.25 (A)
 Mean leakage (pW)                  218         37.0      1568        39.1
@@ -146,4 +146,4 @@ The figures come from the runs and files below.
   ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit caaee26.
+The page was written by ``python -m udslice.datasheet`` from commit b90d151.

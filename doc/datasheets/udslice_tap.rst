@@ -63,4 +63,4 @@ The figures come from the runs and files below.
 - Size: ``make lef``, ``lef/udslice_tap.lef``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit caaee26.
+The page was written by ``python -m udslice.datasheet`` from commit b90d151.

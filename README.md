@@ -316,6 +316,42 @@ In that run the characterisation step took 316 s on two cores (sum slice
 the routed block 91 s and the whole `signoff run` 74 s, 646 s for the
 whole `.ci/run`.
 
+The Booth figures below come from the `.ci/run` of the tree committed as
+b90d151 on a clean clone on 2026-12-20 (two cores, HOME unset). The balance
+bench `benches/bal_booth_mux6.sp` walks every ordered pair of selects and
+two data edges under each data select on the `signoff extract` netlist, with
+PP loaded by one compressor input and its wire. Both corners meet the 10 %
+target.
+
+| Figure       | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) |
+|--------------|-------------------|--------------------|
+| PP rise      | 121 ps            | 180 ps             |
+| PP fall      | 115 ps            | 180 ps             |
+| PP mismatch  | 5.0 %             | 0.17 %             |
+
+The same run measured the mux, sky130_fd_sc_hd__mux2_1 and a two-level tree
+of three mux2_1 (`benches/mux2_1_tree.sp`) at the datasheet points. The table
+gives the tt figures at 40 ps input slew and 2.5 fF load. Every input is an
+ideal ramp, so the mux's data delay leaves out the driver that also carries
+PP's load through the open gate (finding DR-19).
+
+| Figure                         | udslice_booth_mux6_x1 | mux2_1    | mux2_1 tree |
+|--------------------------------|-----------------------|-----------|-------------|
+| Select to output delay, worst  | 93.4 ps               | 316 ps    | 608 ps      |
+| Data to output delay, worst    | 66.6 ps               | 297 ps    | 589 ps      |
+| Transistors                    | 24                    | 12        | 36          |
+| Area                           | 42.54 um2             | 11.26 um2 | 33.78 um2   |
+
+The encoder takes 63.81 um2 for 60 transistors in 16 gates. Its slowest arc
+at that point is M1 to SEL1 or SEL4 through the predecode, 587 ps at tt and
+921 ps at ss. `make table1` of that run matched all 64 vectors of Table I at
+tt and at ss on the extracted encoder driving the extracted mux, and
+`make booth` gave 208 and 160 partial-product bits with every product of
+the model right (`doc/paper_figures.rst`). The characterisation took 1060 s
+on two cores (encoder 2013 and 2038 transients per corner, 592 and 632 s;
+mux 1195 and 1220, 154 and 172 s), the routed block 161 s, the whole
+`signoff run` 291 s, and the whole `.ci/run` 1845 s.
+
 The static recipe was also drawn and run through signoff `drc`, `lvs`, `abutment`
 and `lef` on 2026-12-19 at four width sets in scratch copies of the tree
 committed as 035af7f: every group at its least width (0.42), every group at
@@ -324,7 +360,9 @@ inverters at their band, and the reverse. All four passed. The DCVS
 recipes of caaee26 were drawn the same way with every group at 0.42 and
 with every group at its band (0.65 NMOS, 0.865 PMOS), and both sets passed
 signoff `drc`, `lvs`, `lef`, `abutment`, `original` and `pex`. These runs
-are not part of CI.
+are not part of CI. The Booth recipes of b90d151 were drawn the same way on 2026-12-20 with every
+group at 0.42 and with every group at its band, and both passed signoff
+`drc`, `lvs`, `lef`, `abutment`, `original` and `pex`.
 
 ## 9. Known limits
 
