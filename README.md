@@ -359,10 +359,10 @@ its band (0.65 NMOS, 0.865 PMOS), the logic stages at 0.42 with the
 inverters at their band, and the reverse. All four passed. The DCVS
 recipes of caaee26 were drawn the same way with every group at 0.42 and
 with every group at its band (0.65 NMOS, 0.865 PMOS), and both sets passed
-signoff `drc`, `lvs`, `lef`, `abutment`, `original` and `pex`. These runs
-are not part of CI. The Booth recipes of b90d151 were drawn the same way on 2026-12-20 with every
-group at 0.42 and with every group at its band, and both passed signoff
-`drc`, `lvs`, `lef`, `abutment`, `original` and `pex`.
+signoff `drc`, `lvs`, `lef`, `abutment`, `original` and `pex`. The Booth
+recipes of b90d151 were drawn the same way on 2026-12-20 with every group
+at 0.42 and with every group at its band, and both sets passed the same
+checks. These runs are not part of CI.
 
 ## 9. Known limits
 
