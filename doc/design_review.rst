@@ -266,11 +266,10 @@ characterisation budget.
      - The finger count is a fixed property of each size group, and the
        loop's range of a group of n fingers is 0.42 n to n times the band.
        The X1 cells use one finger per device.
-     - ``tests/test_recipes.py``, ``tests/test_recipes_dcvs.py`` and
-       ``tests/test_recipes_booth.py`` draw every one-finger group of the
-       static compressor, both DCVS slices, the Booth encoder and the mux at
-       0.42 um and at the top of its band, and refuse 0.005 um past either
-       end. Not written yet: the same for the multi-finger
+     - ``tests/test_recipes.py`` and ``tests/test_recipe_widths.py`` draw
+       every one-finger group of the static compressor, both DCVS slices,
+       the Booth encoder and the mux at 0.42 um and at the top of its band,
+       and refuse 0.005 um past either end. Not written yet: the same for the multi-finger
        groups of the X2 cells.
    * - DR-15
      - medium

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_recipes_booth.py: width limits and frame rules of the Booth recipes
+# test_recipe_widths.py: width limits and frame rules of the slice recipes
 # ============================================================================
 
 import shutil
@@ -16,9 +16,12 @@ from udslice.sizes import SizesError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizes"
 
-# cell: size groups, NMOS first in each pair, bit pitches, poly contacts between the bands
+# cell: size groups, bit pitches, and the poly contacts between the bands where they all sit in
+# the frame's contact row (the DCVS slices raise some pads, so they are not counted)
 CELLS = {
-    "udslice_booth_enc_x1": (("wsn", "wsp", "wln", "wlp"), 3, None),
+    "udslice_csa_dcvs_sum_x1": (("wtn", "wlp", "won", "wop"), 1, None),
+    "udslice_csa_dcvs_carry_x1": (("wtn", "wlp", "won", "wop"), 1, None),
+    "udslice_booth_enc_x1": (("wsn", "wsp", "wln", "wlp"), 3, 27),
     "udslice_booth_mux6_x1": (("wtn", "wtp", "win", "wip"), 2, 18),
 }
 GROUP_CASES = [(cell, group) for cell, (groups, _, _) in CELLS.items() for group in groups]
@@ -46,6 +49,7 @@ def at_least(cell):
 
 
 EXTREMES = [(cell, sizes) for cell in CELLS for sizes in (at_top(cell), at_least(cell))]
+ROW_EXTREMES = [(cell, sizes) for cell, sizes in EXTREMES if CELLS[cell][2]]
 
 
 # ----------------------------------------------------------------------------
@@ -140,7 +144,7 @@ def test_met2_and_met3_keep_off_the_rails(cell, sizes):
             assert rect.y0 >= keepout.number("met3") - 1e-9 and rect.y1 <= height - keepout.number("met3") + 1e-9, rect
 
 
-@pytest.mark.parametrize("cell, sizes", EXTREMES)
+@pytest.mark.parametrize("cell, sizes", ROW_EXTREMES)
 def test_poly_contacts_in_the_contact_row(cell, sizes):
     drawing = draw.draw(cell, sizes)
     bands = frame()["bands"]
@@ -154,7 +158,7 @@ def test_poly_contacts_in_the_contact_row(cell, sizes):
         if cut.kind == "licon" and n_top < cut.y < p_bottom:
             assert cut.y - half == pytest.approx(row[0]) and cut.y + half == pytest.approx(row[1])
             found += 1
-    assert found == (CELLS[cell][2] or found) and found > 0
+    assert found == CELLS[cell][2]
 
 
 @pytest.mark.parametrize("cell", CELLS)
