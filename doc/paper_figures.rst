@@ -30,7 +30,9 @@ Reduction (%)                    23   23.1
 The same command sums each matrix and compares it with a x b for every pair
 of the 8x8 array, for the 25 pairings of -32768, -1, 0, 1 and 32767 and for
 20,000 pairs drawn with numpy seed 1. It exits non-zero if a count differs
-from the paper's or a product is wrong. Its output was:
+from the paper's or a product is wrong. Its output in the ``make booth`` step
+of the ``.ci/run`` of the tree committed as b90d151 (clean clone,
+2026-12-20) was:
 
 ::
 
