@@ -7,6 +7,7 @@
 
 import argparse
 import re
+import shutil
 import tempfile
 from pathlib import Path
 
@@ -63,6 +64,19 @@ def deck(bench, netlist, corner):
 # ----------------------------------------------------------------------------
 # Running and reading
 # ----------------------------------------------------------------------------
+
+def joined(folder, cells, out, variable):
+    """One netlist at out holding every cell's extracted netlist from folder, and ngspice on the PATH."""
+    paths = [Path(folder) / f"{cell}.spice" for cell in cells]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing: the build writes them with signoff extract, "
+                         f"or set {variable}")
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the PATH")
+    Path(out).write_text("\n".join(path.read_text() for path in paths))
+    return Path(out)
+
 
 def run(text, folder):
     """Run one deck in batch mode on one thread. Returns ngspice's output."""

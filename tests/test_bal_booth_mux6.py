@@ -4,7 +4,6 @@
 
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -59,16 +58,10 @@ def test_data_for_refuses_selects_that_always_agree():
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    paths = [FOLDER / f"{cell}.spice" for cell in CELLS]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        pytest.fail(f"{', '.join(missing)} missing: the build writes them with signoff extract, "
-                    "or set UDSLICE_BOOTH_NETLISTS")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    both = tmp_path_factory.mktemp("netlists") / "booth.spice"
-    both.write_text("\n".join(path.read_text() for path in paths))
-    return both
+    try:
+        return plain.joined(FOLDER, CELLS, tmp_path_factory.mktemp("netlists") / "booth.spice", "UDSLICE_BOOTH_NETLISTS")
+    except plain.BenchError as error:
+        pytest.fail(str(error))
 
 
 def state_before(step_number):

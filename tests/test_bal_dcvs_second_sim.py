@@ -4,7 +4,6 @@
 
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -32,16 +31,10 @@ NODES = {"s": "s", "sn": "s_n", "co": "co", "con": "co_n"}
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    paths = [FOLDER / f"{cell}.spice" for cell in CELLS]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        pytest.fail(f"{', '.join(missing)} missing: the build writes them with signoff extract, "
-                    "or set UDSLICE_DCVS_NETLISTS")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    both = tmp_path_factory.mktemp("netlists") / "dcvs.spice"
-    both.write_text("\n".join(path.read_text() for path in paths))
-    return both
+    try:
+        return plain.joined(FOLDER, CELLS, tmp_path_factory.mktemp("netlists") / "dcvs.spice", "UDSLICE_DCVS_NETLISTS")
+    except plain.BenchError as error:
+        pytest.fail(str(error))
 
 
 @pytest.fixture(scope="module")

@@ -17,12 +17,8 @@ def is_array(cell, cells=ROOT / "cells"):
 
 
 def read(cell, cells=ROOT / "cells"):
-    """(rows, pins) of an array: rows bottom first, each a list of cell names left to right."""
-    return read_all(cell, cells)[:2]
-
-
-def read_all(cell, cells=ROOT / "cells"):
-    """(rows, pins, rename, once, bridge) of an array.
+    """(rows, pins, rename, once, bridge) of an array: rows bottom first, each a list of cell names left to
+    right.
 
     rename maps "row.position" to {member pin: array port}; once lists ports labelled on their first member
     only, so that LVS sees the rest joined by the drawing; bridge lists member pins whose shape is carried
@@ -60,7 +56,7 @@ def read_all(cell, cells=ROOT / "cells"):
 
 def compose(cell, gds_folder, cells=ROOT / "cells"):
     """Write CELL.gds into gds_folder from the members' GDS there. Odd rows are flipped in y."""
-    rows, pins, rename, once, bridge = read_all(cell, cells)
+    rows, pins, rename, once, bridge = read(cell, cells)
     ports = [port for port, _ in lef_module.parse_pins(pins)]
     table = frame()
     height = table["frame"].number("height")
@@ -110,15 +106,15 @@ def compose(cell, gds_folder, cells=ROOT / "cells"):
 
         # bridged pins carried over the members that lack them, such as taps
         for pin in bridge:
-            holders = [index for index, span in enumerate(spans) if _pin_shapes(span[3], pin, table)]
+            shapes = [_pin_shapes(span[3], pin, table) for span in spans]
+            holders = [index for index, found in enumerate(shapes) if found]
             if not holders:
                 continue
-            shapes = _pin_shapes(spans[holders[0]][3], pin, table)
             for index in range(holders[0] + 1, holders[-1]):
                 if index in holders:
                     continue
                 x0, x1, origin, _ = spans[index]
-                for (layer, datatype), (_, y0), (_, y1) in shapes:
+                for (layer, datatype), (_, y0), (_, y1) in shapes[holders[0]]:
                     low, high = (origin[1] - y1, origin[1] - y0) if flipped else (origin[1] + y0, origin[1] + y1)
                     top.add(gdstk.rectangle((x0, low), (x1, high), layer=layer, datatype=datatype))
     if len(set(widths)) != 1:

@@ -1004,6 +1004,24 @@ def dcvs_comparison(inputs):
     return lines
 
 
+def cell_parts(sources, name):
+    """(cell folder, transistors by model, their count) from the cell's schematic."""
+    folder = Path(sources.cells) / name
+    devices = transistors(folder / f"{name}.cdl", name)
+    return folder, devices, sum(devices.values())
+
+
+def cell_items(sources, name):
+    """Source bullets of a cell's size, transistors and widths."""
+    folder = Path(sources.cells) / name
+    return [f"Size: ``make lef``, {listed([Path(sources.lef) / f'{name}.lef'])}.",
+            f"Transistors and widths: {listed([folder / f'{name}.cdl', folder / 'sizes.toml'])}."]
+
+
+def backend_item(sources):
+    return f"Layout backend: ``make gds``, {listed([sources.layout_paths])}."
+
+
 def finite(value, what, where):
     """value as a float, failing on anything that would print blank; energies may be negative."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -1086,9 +1104,7 @@ def mux_page(inputs, name):
     sources = inputs.sources
     corners = list(inputs.corners)
     cells = inputs.cells(name)
-    folder = Path(sources.cells) / name
-    devices = transistors(folder / f"{name}.cdl", name)
-    count = sum(devices.values())
+    folder, devices, count = cell_parts(sources, name)
     lines = heading(name, "=", over=True)
 
     lines += heading("1. Design", "=")
@@ -1150,10 +1166,9 @@ def mux_page(inputs, name):
         f"Comparison: ``make compare``, {shown(Path(sources.points) / 'CORNER' / 'CELL' / 'result.json')} "
         f"for {' and '.join(corners)} and all three circuits, and ``benches/mux2_1_tree.sp``.",
         f"Balance: {report_run(inputs.report)}, {listed(report_files(sources.report))}.",
-        f"Size: ``make lef``, {listed([Path(sources.lef) / f'{name}.lef'])}.",
-        f"Transistors and widths: {listed([folder / f'{name}.cdl', folder / 'sizes.toml'])}.",
+        *cell_items(sources, name),
         f"The kit's size and transistors: {listed([sources.kit_lef, sources.kit_cdl])}.",
-        f"Layout backend: ``make gds``, {listed([sources.layout_paths])}.",
+        backend_item(sources),
     ])
     return lines
 
@@ -1225,9 +1240,7 @@ def encoder_page(inputs, name):
     sources = inputs.sources
     corners = list(inputs.corners)
     cells = inputs.cells(name)
-    folder = Path(sources.cells) / name
-    devices = transistors(folder / f"{name}.cdl", name)
-    count = sum(devices.values())
+    folder, devices, count = cell_parts(sources, name)
     lines = heading(name, "=", over=True)
 
     lines += heading("1. Design", "=")
@@ -1274,9 +1287,8 @@ def encoder_page(inputs, name):
     lines += leakage_section(inputs, name)
     lines += source_section(inputs, 6, [
         f"Timing, leakage, capacitance: ``make lib``, {listed(inputs.liberty_files())}.",
-        f"Size: ``make lef``, {listed([Path(sources.lef) / f'{name}.lef'])}.",
-        f"Transistors and widths: {listed([folder / f'{name}.cdl', folder / 'sizes.toml'])}.",
-        f"Layout backend: ``make gds``, {listed([sources.layout_paths])}.",
+        *cell_items(sources, name),
+        backend_item(sources),
     ])
     return lines
 
