@@ -7,9 +7,9 @@ PYTHON    ?= .venv/bin/python
 SIGNOFF   ?= signoff
 CONFIG    := signoff/udslice.toml
 SLICES    := udslice_csa_static_x1 udslice_csa_dcvs_sum_x1 udslice_csa_dcvs_carry_x1 udslice_booth_enc_x1 \
-             udslice_booth_mux6_x1
+             udslice_booth_mux6_x1 udslice_wpff_x1
 CELLS     := udslice_tap $(SLICES) udslice_csa_dcvs_x1 udslice_booth_mux6_row4
-KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__mux2_1
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dfxtp_1
 TT_LIB    := udslice_tt_025C_1v80.lib
 
 # Every step prints its wall time, so that CI's log shows where the time goes.
