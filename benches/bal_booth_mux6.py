@@ -118,7 +118,8 @@ def deck():
              "* Delays run from 50% of the moving input to 50% of PP, in ps. A select",
              "* change is timed from the select that rises, the one that falls moves at",
              "* the same instant. Rise and fall are the worst over every edge that moves",
-             "* PP, and the mismatch is their difference over their mean.",
+             "* PP, and the mismatch is their difference over their mean. The delay is",
+             "* the worse of the two.",
              "", "vdd vdd 0 {vdd}", ""]
     for name in [f"sel{k}" for k in range(SELECTS)] + ["y", "yp"]:
         lines += source(name, changes[name], 1 if name == "sel0" else 0)
@@ -138,6 +139,7 @@ def deck():
     lines += ["", ".meas tran pp_rise_ps param='max(sel_rise_ps, data_rise_ps)'",
               ".meas tran pp_fall_ps param='max(sel_fall_ps, data_fall_ps)'",
               ".meas tran pp_mismatch_pct param='200 * abs(pp_rise_ps - pp_fall_ps) / (pp_rise_ps + pp_fall_ps)'",
+              ".meas tran delay_ps param='max(pp_rise_ps, pp_fall_ps)'",
               "", ".end", ""]
     return "\n".join(lines)
 

@@ -7,6 +7,7 @@ bal_csa_dcvs: rise, fall and skew of the DCVS compressor pair
 * of an edge is |t50(true output) - t50(complement output)|, and the figure
 * is the largest over the edges that switch the pair, in percent of the
 * pair's mean delay (the mean of the worst rise and fall of both outputs).
+* The delay is the worst rise or fall of the four outputs.
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -215,6 +216,7 @@ cwire_co_n      co_n  0  0.67f
 .meas tran con_only_mismatch_pct  param='200 * abs(con_rise_ps - con_fall_ps) / (con_rise_ps + con_fall_ps)'
 .meas tran s_mismatch_pct   param='max(s_only_mismatch_pct, sn_only_mismatch_pct)'
 .meas tran co_mismatch_pct  param='max(co_only_mismatch_pct, con_only_mismatch_pct)'
+.meas tran delay_ps         param='max(max(max(s_rise_ps, s_fall_ps), max(sn_rise_ps, sn_fall_ps)), max(max(co_rise_ps, co_fall_ps), max(con_rise_ps, con_fall_ps)))'
 
 * ----------------------------------------------------------------------------
 * Skew

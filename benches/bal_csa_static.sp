@@ -3,7 +3,8 @@ bal_csa_static: rise and fall balance of udslice_csa_static_x1
 * bal_csa_static.sp: rise and fall balance of the static compressor
 * ============================================================================
 * Delays run from 50% of the input to 50% of the output. Rise and fall are
-* the worst arcs with the output rising and falling, in ps.
+* the worst arcs with the output rising and falling, in ps. The delay is the
+* worst of them over both outputs.
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -140,5 +141,6 @@ cwire_co  co  0    0.67f
 .meas tran co_rise_ps       param='1e12 * max(max(co_rise_a, co_rise_b), co_rise_c)'
 .meas tran co_fall_ps       param='1e12 * max(max(co_fall_a, co_fall_b), co_fall_c)'
 .meas tran co_mismatch_pct  param='200 * abs(co_rise_ps - co_fall_ps) / (co_rise_ps + co_fall_ps)'
+.meas tran delay_ps         param='max(max(s_rise_ps, s_fall_ps), max(co_rise_ps, co_fall_ps))'
 
 .end
