@@ -449,3 +449,72 @@ this release does not build.
      - Not changed. The bench loads the near row, as the routed block uses
        one row.
      - Open. The bench at the far-row load is not run.
+
+5. Write-port flip-flop
+=======================
+
+The first finding below was made while the flip-flop was planned for
+layout, and changes the plan's cell width. The change was given to one
+reviewer with the plan alone. The reviewer simulated the sized schematic at
+tt, ss and the kit's skewed sections at 1.60, 1.80 and 1.95 V and -40, 25
+and 100 C, shifted data through two flops on one clock at every corner, and
+solved the pad and diffusion spacing of the one-pitch placement by a script
+of the kit's rules. Its findings are DR-36 and DR-37, and its corrected
+width figures are those of DR-35.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-35
+     - high
+     - The flip-flop's 16 NMOS gates cannot share one bit pitch. With full
+       bands the frame has exactly one poly-contact row (licon centre at
+       y = 1.16 between licon.14 and licon.9), and 16 pads at the 0.48 um
+       pad pitch put two strips (the clock and data inverters, and one
+       14-device strip from Q to Q_N through every stack and keeper) at
+       about 8.45 um. Pads of the NMOS-only stacks moved above the row
+       still need 8.28 um and cuts in psdm, and the diffusion alone is
+       7.64 um with the cell edges, against 7.82 um.
+     - The flip-flop is two bit pitches wide (34 sites, 15.64 um), as the
+       mux is (DR-17). Six strips run left to right: the clock and data
+       inverters, the master stacks (NMOS only), the master keepers, the
+       slave stacks (NMOS only), the slave keepers and the output
+       inverters. A register row takes two rows of flops, odd and even
+       bits, with a tap after every flop, so that no diffusion lies
+       farther than about 8.3 um from a tap. A flop and its tap are
+       16.56 um, two bit columns and the array's tap column.
+     - Signoff ``drc``, ``lvs``, ``lef``, ``abutment`` and ``routed`` of the
+       flip-flop in every CI run. No tiled register row is built.
+   * - DR-36
+     - medium
+     - The write margin was stated at ss only. In the kit's fs section at
+       1.60 V and 100 C, whose NMOS is slower and PMOS faster than tt by
+       the reviewer's current measurement (0.438 against 0.476 mA and
+       0.207 against 0.183 mA at 1 um), a 0.75 um slave keeper against the
+       0.65 um stack leaves the written node at 0.957 V over a trip of
+       0.928 V, a margin of -0.03 V against the 0.15 V floor. The flop
+       still captured in a transient there, 12 to 14 % slower than at ss.
+     - The write-margin check runs at ss and in the fs section, both at
+       1.60 V and 100 C, and the floor holds at both. The slave keeper
+       starts at 0.60 um (0.19 V in fs, 0.41 V at ss on the schematic).
+     - ``make margin`` in every CI run prints the four writes at both
+       corners and fails under the floor. ``tests/test_margin.py`` reports
+       the DR-06 case as a write failure.
+   * - DR-37
+     - low
+     - The starting figures come from the sized schematic without wiring.
+       Hand estimates of the wire on M, M_N, S, S_N and CLK_N in a
+       two-pitch layout (0.4 to 0.8 fF) move CLK to Q at tt from 139/154
+       to 152/175 ps, 14 % mismatch, and the schematic already misses the
+       10 % skew target at tt (10.6 %).
+     - Not fixed by hand sizing. The balance and skew rows stay in
+       ``signoff/pending`` with their measured values until the sizing
+       loop tunes the flop under the write-margin floor.
+     - The balance bench ``bal_wpff`` on the extracted netlist in every CI
+       run, through the spec rows ``wpff_q_mismatch`` and ``wpff_q_skew``.

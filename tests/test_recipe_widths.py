@@ -23,6 +23,7 @@ CELLS = {
     "udslice_csa_dcvs_carry_x1": (("wtn", "wlp", "won", "wop"), 1, None),
     "udslice_booth_enc_x1": (("wsn", "wsp", "wln", "wlp"), 3, 27),
     "udslice_booth_mux6_x1": (("wtn", "wtp", "win", "wip"), 2, 18),
+    "udslice_wpff_x1": (("wcn", "wcp", "wdn", "wdp", "wmw", "wmn", "wmp", "wsw", "wsn", "wsp", "won", "wop"), 2, 16),
 }
 GROUP_CASES = [(cell, group) for cell, (groups, _, _) in CELLS.items() for group in groups]
 
@@ -31,8 +32,13 @@ def committed(cell):
     return dict(draw.cell_sizes(cell))
 
 
+def kind(group):
+    """Band of a size group. The flop's write stacks (wmw, wsw) are NMOS."""
+    return "p" if group.endswith("p") else "n"
+
+
 def widest(group):
-    low, high = parts.band(group[-1])
+    low, high = parts.band(kind(group))
     return round(high - low, 3)
 
 
@@ -151,8 +157,8 @@ def test_poly_contacts_in_the_contact_row(cell, sizes):
     row = (bands.number("poly_contact_y0"), bands.number("poly_contact_y1"))
     half = parts.rule("licon.1") / 2
     groups = CELLS[cell][0]
-    n_top = parts.band("n")[0] + max(sizes[group] for group in groups if group.endswith("n"))
-    p_bottom = parts.band("p")[1] - max(sizes[group] for group in groups if group.endswith("p"))
+    n_top = parts.band("n")[0] + max(sizes[group] for group in groups if kind(group) == "n")
+    p_bottom = parts.band("p")[1] - max(sizes[group] for group in groups if kind(group) == "p")
     found = 0
     for cut in drawing.cuts:
         if cut.kind == "licon" and n_top < cut.y < p_bottom:

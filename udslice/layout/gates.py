@@ -17,6 +17,11 @@
 # the contacts of one band. The vertical needs 0.34 to each pad, so its
 # columns are 0.68 apart.
 #
+# A unit with no PMOS strip (p None) holds NMOS-only stacks. Its poly ends
+# at the top of its pads, and its outputs must take the end regions, where
+# they get end bars with an NMOS jog only. The bars still run the full
+# height, so that a hook can reach every met1 track.
+#
 # Wiring is given as hooks on pads and bars:
 #
 #   ("m1", y)         met1 track y; from a pad, li1 down to y = 0.85, up to
@@ -81,7 +86,7 @@ class Unit:
 
     group    size group suffix, w{group}n and w{group}p
     gates    input net of each column, left to right
-    n, p     net of each region, one more than gates
+    n, p     net of each region, one more than gates; p None for NMOS only
     pitches  gate to gate inside the unit
     shared   (column, column) pairs of neighbours on one pad
     offsets  (column, dx) pads moved off their gate
@@ -103,7 +108,8 @@ class Unit:
 class Row:
     """A cell's units, hooks and pins.
 
-    hooks   (net, anchor, hook); anchor ("pad", unit, column) or ("bar", net)
+    hooks   (net, anchor, hook); anchor ("pad", unit, column), ("bar", net), or
+            ("bar", net, unit) for a net with bars in more than one unit
     pins    net -> ("li1", anchor), ("met1", y, (left, right)) or ("met2", anchor, y0, y1);
             left and right stretch a met1 pin past the ends of its wire
     tracks  outputs whose end bar is put on a met2 track
@@ -124,6 +130,8 @@ class Bar:
     kind: str                    # "end" or "z"
     side: str = ""               # band of a Z's jog
     jog: float = 0.0             # x of the region the jog reaches
+    bands: tuple = ("n", "p")    # bands an end bar jogs into
+    unit: str = ""
 
 
 def _track_at_or_after(x):
@@ -149,6 +157,8 @@ def nearest_track(x):
 
 def _contacted(unit, side, index):
     nets = unit.n if side == "n" else unit.p
+    if nets is None:
+        return False
     net = nets[index]
     if net in RAILS or not net.islower():
         return True
@@ -156,7 +166,8 @@ def _contacted(unit, side, index):
 
 
 def _check(unit):
-    if len(unit.n) != len(unit.gates) + 1 or len(unit.p) != len(unit.gates) + 1:
+    sides = (unit.n,) if unit.p is None else (unit.n, unit.p)
+    if any(len(nets) != len(unit.gates) + 1 for nets in sides):
         raise LayoutError(f"unit {unit.name}: {len(unit.gates)} gates need {len(unit.gates) + 1} regions a side")
     if len(unit.pitches) != len(unit.gates) - 1:
         raise LayoutError(f"unit {unit.name}: {len(unit.gates)} gates need {len(unit.gates) - 1} pitches")
@@ -164,6 +175,8 @@ def _check(unit):
 
 def _outputs(unit):
     """(net, kind, vertical region, jog side, jog region) of each output of a unit."""
+    if unit.p is None:
+        return _nmos_outputs(unit)
     last = len(unit.gates)
     found = []
     names = [net for net in dict.fromkeys(unit.n + unit.p) if net not in RAILS and not net.islower()]
@@ -181,6 +194,19 @@ def _outputs(unit):
             found.append((net, "z", j, "n", k))
         else:
             raise LayoutError(f"unit {unit.name}: output {net} at N {k} and P {j} cannot be joined")
+    return found
+
+
+def _nmos_outputs(unit):
+    last = len(unit.gates)
+    found = []
+    for net in dict.fromkeys(unit.n):
+        if net in RAILS or net.islower():
+            continue
+        at = [index for index, name in enumerate(unit.n) if name == net]
+        if len(at) != 1 or at[0] not in (0, last):
+            raise LayoutError(f"unit {unit.name}: NMOS-only output {net} must take one end region, has {at}")
+        found.append((net, "end", at[0], "", at[0]))
     return found
 
 
@@ -244,7 +270,7 @@ def place(row, width):
         bars = []
         for net, kind, vertical, side, jog in outputs:
             if kind == "z":
-                bars.append(Bar(net, regions[vertical], "z", side, regions[jog]))
+                bars.append(Bar(net, regions[vertical], "z", side, regions[jog], unit=unit.name))
                 continue
             if vertical == 0:
                 x = gates[0] - BAR_CLEAR
@@ -254,7 +280,8 @@ def place(row, width):
                 x = gates[-1] + BAR_CLEAR
                 if net in row.tracks:
                     x = _track_at_or_after(x)
-            bars.append(Bar(net, parts.snap(x), "end", "", regions[vertical]))
+            bands = ("n",) if unit.p is None else ("n", "p")
+            bars.append(Bar(net, parts.snap(x), "end", "", regions[vertical], bands, unit.name))
         item = Placed(unit, gates, regions, bars)
         placed.append(item)
         previous = item
@@ -276,7 +303,7 @@ def draw(row, sizes):
     """Drawing of a row; sizes maps each unit group to (NMOS width, PMOS width)."""
     drawing = parts.new_slice(row.name, row.sites)
     placed = place(row, drawing.width)
-    bars = {bar.net: bar for item in placed for bar in item.bars}
+    bars = [bar for item in placed for bar in item.bars]
 
     parts.rails(drawing)
     parts.wells(drawing)
@@ -286,7 +313,7 @@ def draw(row, sizes):
     for item in placed:
         _devices(drawing, item, sizes[item.unit.group])
         _contacts(drawing, item)
-    for bar in bars.values():
+    for bar in bars:
         _bar(drawing, bar)
 
     pads = {}
@@ -314,9 +341,13 @@ def _devices(drawing, item, widths):
     _, p_high = parts.band("p")
     x0, x1 = item.gates[0] - END, item.gates[-1] + END
     drawing.rect("diff", x0, n_low, x1, n_low + width_n)
-    drawing.rect("diff", x0, p_high - width_p, x1, p_high)
+    top = ENDCAP_HIGH
+    if item.unit.p is None:
+        top = PAD[1]
+    else:
+        drawing.rect("diff", x0, p_high - width_p, x1, p_high)
     for x in item.gates:
-        drawing.rect("poly", x - HALF_GATE, ENDCAP_LOW, x + HALF_GATE, ENDCAP_HIGH)
+        drawing.rect("poly", x - HALF_GATE, ENDCAP_LOW, x + HALF_GATE, top)
 
 
 def _stripe(drawing, x, y0, y1):
@@ -341,7 +372,7 @@ def _bar(drawing, bar):
     drawing.rect("li1", bar.x - HALF_LI, N_STRIPE[0], bar.x + HALF_LI, P_STRIPE[1])
     left, right = sorted((bar.x, bar.jog))
     if bar.kind == "end":
-        stripes = (N_STRIPE, P_STRIPE)
+        stripes = tuple(N_STRIPE if band == "n" else P_STRIPE for band in bar.bands)
     else:
         stripes = (N_STRIPE if bar.side == "n" else P_STRIPE,)
     for y0, y1 in stripes:
@@ -385,10 +416,18 @@ def _anchor_x(row, anchor, pads, bars, net):
             raise LayoutError(f"{row.name}: pad {anchor[2]} of unit {anchor[1]} takes {pad_net}, not {net}")
         return x
     if anchor[0] == "bar":
-        if anchor[1] not in bars:
-            raise LayoutError(f"{row.name}: {anchor[1]} has no bar")
-        return bars[anchor[1]].x
+        return _find_bar(row, bars, anchor).x
     raise LayoutError(f"{row.name}: unknown anchor {anchor!r}")
+
+
+def _find_bar(row, bars, anchor):
+    found = [bar for bar in bars if bar.net == anchor[1] and (len(anchor) < 3 or bar.unit == anchor[2])]
+    if not found:
+        raise LayoutError(f"{row.name}: {' of unit '.join(anchor[1:])} has no bar")
+    if len(found) > 1:
+        units = ", ".join(bar.unit for bar in found)
+        raise LayoutError(f"{row.name}: {anchor[1]} has bars in units {units}, name the unit")
+    return found[0]
 
 
 # ----------------------------------------------------------------------------
@@ -478,7 +517,7 @@ def _wire(drawing, net, hook, xs):
 def _ties(drawing, placed):
     for item in placed:
         unit = item.unit
-        for nets, y in ((unit.n, N_TIE[0]), (unit.p, P_TIE)):
+        for nets, y in ((unit.n, N_TIE[0]), (unit.p or (), P_TIE)):
             for net in dict.fromkeys(nets):
                 if not net.islower() or nets.count(net) < 2:
                     continue
@@ -499,7 +538,7 @@ def _pins(drawing, row, pads, bars, wires):
         if layer == "li1":
             anchor = where[1]
             if anchor[0] == "bar":
-                x = bars[anchor[1]].x
+                x = _find_bar(row, bars, anchor).x
                 box = (x - HALF_LI, PAD[0], x + HALF_LI, PAD[1])
             else:
                 x = _anchor_x(row, anchor, pads, bars, net)
