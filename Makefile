@@ -15,7 +15,8 @@ TT_LIB    := udslice_tt_025C_1v80.lib
 # Every step prints its wall time, so that CI's log shows where the time goes.
 timed = echo '$(2)'; SECONDS=0; $(2); status=$$?; echo "[step] $(1): $$SECONDS s"; exit $$status
 
-.PHONY: all gds cdl lef extract lib verilog compare views signoff datasheets docs pytest table1 booth test pending clean
+.PHONY: all gds cdl lef extract lib verilog compare views signoff datasheets docs pytest table1 booth margin wpff_energy \
+        test pending clean
 
 all: signoff
 
@@ -97,13 +98,25 @@ booth:
 	@$(call timed,booth,$(PYTHON) -m udslice.booth)
 
 # ----------------------------------------------------------------------------
+# Flip-flop checks
+# ----------------------------------------------------------------------------
+
+# write margin of every storage node at ss and in the kit's fs section
+margin: extract
+	@$(call timed,margin,$(PYTHON) -m udslice.margin build/extracted/udslice_wpff_x1.spice)
+
+# energy per cycle against data activity, the flip-flop beside dfxtp_1
+wpff_energy: extract
+	@$(call timed,wpff_energy,$(PYTHON) benches/wpff_energy.py)
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
 signoff: verilog block
 	@$(call timed,signoff,$(SIGNOFF) run $(CONFIG))
 
-datasheets: compare
+datasheets: compare wpff_energy margin
 	@$(call timed,datasheets,$(PYTHON) -m udslice.datasheet --out build/datasheets)
 
 # committed datasheets, after a whole signoff run
@@ -117,7 +130,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: signoff datasheets pytest booth table1
+test: signoff datasheets pytest booth table1 margin
 	@$(MAKE) --no-print-directory pending
 
 clean:

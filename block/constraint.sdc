@@ -4,14 +4,15 @@
 
 current_design udslice_block
 
-# The block has no register, so a virtual clock times the paths from the
-# input ports to the output ports.
+# clk clocks the output registers. The unregistered DCVS and Booth paths
+# run from input ports to output ports within the same period.
 set clock_period 5.0
 set io_fraction  0.2
 
-create_clock -name virtual_clock -period $clock_period
+create_clock -name clk -period $clock_period [get_ports clk]
 
-set_input_delay  [expr {$clock_period * $io_fraction}] -clock virtual_clock [all_inputs]
-set_output_delay [expr {$clock_period * $io_fraction}] -clock virtual_clock [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
+set data_inputs [all_inputs -no_clocks]
+set_input_delay  [expr {$clock_period * $io_fraction}] -clock clk $data_inputs
+set_output_delay [expr {$clock_period * $io_fraction}] -clock clk [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $data_inputs
 set_load 0.01 [all_outputs]

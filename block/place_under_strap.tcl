@@ -1,11 +1,11 @@
 # ============================================================================
-# place_under_strap.tcl: compressors placed FIRM under met4 power straps
+# place_under_strap.tcl: slices placed FIRM under met4 power straps
 # ============================================================================
 # Runs after the power grid is built. Each named slice is placed FIRM in the
 # first row where the whole width of a strap of its net falls inside the
 # slice, clear of the taps, so the grid's rail via stack lands on it. Each
 # kind of slice sits under one net, and each net has a static, a DCVS and a
-# Booth slice under it.
+# Booth slice under it. A flip-flop sits under a VDD strap.
 
 set under_strap_targets {
     row1_bit1   VSS
@@ -14,6 +14,7 @@ set under_strap_targets {
     dcvs1_carry VSS
     booth_enc   VDD
     booth_mux1  VSS
+    sum_reg1    VDD
 }
 
 # ----------------------------------------------------------------------------

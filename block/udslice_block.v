@@ -2,7 +2,8 @@
 // udslice_block.v: two-row carry-save adder of udslice compressors
 // ============================================================================
 // The outputs hold a + b + c + d + cin as sum + 2 carry + 16 cout, so carry
-// bit i has the weight of bit i + 1. Beside it, two DCVS compressors add
+// bit i has the weight of bit i + 1. Sum and carry are registered in
+// write-port flip-flops on the rising edge of clk. Beside it, two DCVS compressors add
 // e + f + g over two bits on both rails, the sum of bit 0 feeding the fast
 // input of bit 1 as a column would. A Booth encoder selects four bits of a
 // partial product from booth_y by the multiplier triplet booth_m, where
@@ -11,6 +12,7 @@
 `default_nettype none
 
 module udslice_block (
+    input  wire       clk,
     input  wire [3:0] a,
     input  wire [3:0] b,
     input  wire [3:0] c,
@@ -36,6 +38,8 @@ module udslice_block (
 
     wire [3:0] partial_sum;
     wire [2:0] partial_carry;
+    wire [3:0] next_sum;
+    wire [3:0] next_carry;
 
     // first row: a + b + c
     udslice_csa_static_x1 row1_bit0 (.A(a[0]), .B(b[0]), .C(c[0]), .S(partial_sum[0]), .CO(partial_carry[0]));
@@ -44,10 +48,20 @@ module udslice_block (
     udslice_csa_static_x1 row1_bit3 (.A(a[3]), .B(b[3]), .C(c[3]), .S(partial_sum[3]), .CO(cout));
 
     // second row: first-row sums, shifted carries and d
-    udslice_csa_static_x1 row2_bit0 (.A(partial_sum[0]), .B(d[0]), .C(cin),              .S(sum[0]), .CO(carry[0]));
-    udslice_csa_static_x1 row2_bit1 (.A(partial_sum[1]), .B(d[1]), .C(partial_carry[0]), .S(sum[1]), .CO(carry[1]));
-    udslice_csa_static_x1 row2_bit2 (.A(partial_sum[2]), .B(d[2]), .C(partial_carry[1]), .S(sum[2]), .CO(carry[2]));
-    udslice_csa_static_x1 row2_bit3 (.A(partial_sum[3]), .B(d[3]), .C(partial_carry[2]), .S(sum[3]), .CO(carry[3]));
+    udslice_csa_static_x1 row2_bit0 (.A(partial_sum[0]), .B(d[0]), .C(cin),              .S(next_sum[0]), .CO(next_carry[0]));
+    udslice_csa_static_x1 row2_bit1 (.A(partial_sum[1]), .B(d[1]), .C(partial_carry[0]), .S(next_sum[1]), .CO(next_carry[1]));
+    udslice_csa_static_x1 row2_bit2 (.A(partial_sum[2]), .B(d[2]), .C(partial_carry[1]), .S(next_sum[2]), .CO(next_carry[2]));
+    udslice_csa_static_x1 row2_bit3 (.A(partial_sum[3]), .B(d[3]), .C(partial_carry[2]), .S(next_sum[3]), .CO(next_carry[3]));
+
+    // output registers
+    udslice_wpff_x1 sum_reg0   (.D(next_sum[0]),   .CLK(clk), .Q(sum[0]),   .Q_N());
+    udslice_wpff_x1 sum_reg1   (.D(next_sum[1]),   .CLK(clk), .Q(sum[1]),   .Q_N());
+    udslice_wpff_x1 sum_reg2   (.D(next_sum[2]),   .CLK(clk), .Q(sum[2]),   .Q_N());
+    udslice_wpff_x1 sum_reg3   (.D(next_sum[3]),   .CLK(clk), .Q(sum[3]),   .Q_N());
+    udslice_wpff_x1 carry_reg0 (.D(next_carry[0]), .CLK(clk), .Q(carry[0]), .Q_N());
+    udslice_wpff_x1 carry_reg1 (.D(next_carry[1]), .CLK(clk), .Q(carry[1]), .Q_N());
+    udslice_wpff_x1 carry_reg2 (.D(next_carry[2]), .CLK(clk), .Q(carry[2]), .Q_N());
+    udslice_wpff_x1 carry_reg3 (.D(next_carry[3]), .CLK(clk), .Q(carry[3]), .Q_N());
 
     // complement rails of the DCVS inputs
     wire [1:0] e_n, f_n;

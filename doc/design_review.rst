@@ -104,8 +104,11 @@ The findings are listed below, most severe first.
      - The loop carries a write-margin constraint at ss (the node 0.15 V
        past the reader's trip, from a DC run in the same session), and the
        keeper group is bounded against the stack group.
-     - Not written yet: a case at stack 0.65 um and keeper 0.90 um at ss,
-       which must be reported as a write failure.
+     - ``tests/test_margin.py`` reports a 0.65 um stack against a 0.90 um
+       keeper at ss as a write failure of both nodes of that latch, and
+       ``make margin`` prints every write of the flip-flop at ss and in the
+       fs section in every CI run (DR-36). Not written yet: the loop's
+       write-margin constraint.
    * - DR-07
      - medium
      - The loop measured its own Magic extraction while the bench ran on
@@ -257,8 +260,10 @@ characterisation budget.
      - Output inverters drive Q and Q_N from the storage nodes, the write
        margin is a fixed floor with its own headroom, and balance is
        measured on the buffered outputs.
-     - Not written yet: the flip-flop's balance bench ``bal_wpff`` and the
-       write-failure case at stack 0.65 um and keeper 0.90 um.
+     - The balance bench ``bal_wpff`` times the buffered Q and Q_N on the
+       extracted netlist in every CI run (spec rows ``wpff_q_mismatch`` and
+       ``wpff_q_skew``), and ``tests/test_margin.py`` holds the write-failure
+       case at stack 0.65 um and keeper 0.90 um.
    * - DR-14
      - medium
      - Equal fingers of at least 0.42 um cannot draw 0.655 to 0.835 um of

@@ -361,3 +361,131 @@ def test_finite_refuses_what_would_print_blank(value):
     with pytest.raises(DatasheetError):
         datasheet.finite(value, "energy", "here")
     assert datasheet.finite(-1.5, "energy", "here") == -1.5
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop page
+# ----------------------------------------------------------------------------
+
+FLOP = "udslice_wpff_x1"
+FLOP_CASE = CASES / "wpff"
+FLOP_TT_LIB = Path("lib") / "udslice_tt_025C_1v80.lib"
+FLOP_TT = Path("points") / "tt" / FLOP / "result.json"
+DFXTP_SS = Path("points") / "ss" / "sky130_fd_sc_hd__dfxtp_1" / "result.json"
+
+
+def flop_arguments(folder, out):
+    return ["--out", str(out), "--lib", str(folder / "lib"), "--points", str(folder / "points"),
+            "--report", str(folder / REPORT), "--layout-paths", str(folder / "layout_paths.csv"),
+            "--lef", str(folder / "lef"), "--cells-folder", str(folder / "cells"),
+            "--config", str(folder / "signoff.toml"), "--kit-lef", str(folder / "kit" / "kit.lef"),
+            "--kit-cdl", str(folder / "kit" / "kit.cdl"), "--margin", str(folder / "margin.json"),
+            "--energy", str(folder / "energy.json"), FLOP]
+
+
+@pytest.fixture(scope="module")
+def flop_page(tmp_path_factory):
+    out = tmp_path_factory.mktemp("flop")
+    assert datasheet.main(flop_arguments(FLOP_CASE, out)) == 0
+    return (out / f"{FLOP}.rst").read_text()
+
+
+@pytest.fixture
+def flop_tree(tmp_path):
+    folder = tmp_path / "wpff"
+    shutil.copytree(FLOP_CASE, folder)
+    return folder
+
+
+def test_flop_page_has_every_section(flop_page):
+    for title in ("1. Design", "2. Pins", "3. Frame and area", "4. Timing", "5. Write margin", "6. Leakage",
+                  "7. Balance", "8. Comparison with sky130_fd_sc_hd__dfxtp_1", "9. Source of the figures"):
+        assert f"\n{title}\n" in flop_page
+    words = " ".join(flop_page.split())
+    assert "``make margin``" in words and "``make wpff_energy``" in words
+    assert "4 (2 nfet_01v8, 1 pfet_01v8_hvt, 1 special_nfet_01v8)" in words
+
+
+def test_flop_area_by_hand(flop_page):
+    # 15.64 x 2.72 um against the kit's 7.36 x 2.72 um
+    words = " ".join(flop_page.split())
+    assert f"takes {15.64 * 2.72:.2f} um2 and 24 transistors" in words
+    assert f"the kit's {7.36 * 2.72:.2f} um2" in words
+    assert "(42.54 um2)" in words
+
+
+def test_flop_energy_reduction_by_hand(flop_page):
+    # tt, activity 0: ours 30.0 fJ, dfxtp_1 48.0 fJ
+    assert row(flop_page, "0")[1:4] == ["30.0", "48.0", f"{(48.0 - 30.0) / 48.0 * 100:.1f}"]
+    assert row(flop_page, "0")[3] == "37.5"
+
+    # tt differences -18, -12 and +8 fJ cross between 0.1 and 0.5
+    crossing = 0.1 + (0.5 - 0.1) * 12 / (12 + 8)
+    words = " ".join(flop_page.split())
+    assert f"an activity of {crossing:.2f} at tt." in words
+    assert "At ss ours draws less at every measured activity." in words
+
+
+def test_flop_margin_timing_and_balance(flop_page):
+    # S at fs: 0.92 - 0.80 V is under the 0.15 V floor
+    assert row(flop_page, "S", "fs") == ["S", "fs", "0.800", "0.920", "0.120", "fail"]
+    assert row(flop_page, "S_N", "fs")[-1] == "pass"
+
+    # worse of cell_rise 0.201 and cell_fall 0.262 ns; ss tables are tt times 1.5, to four places
+    assert row(flop_page, "CLK to Q", "light")[2:6] == ["262", "97.0", "393", "146"]
+    assert row(flop_page, "Hold, D rising", "light")[2:4] == ["-4.70", "-7.10"]
+    assert row(flop_page, "Pulse width, CLK low", "heavy")[2:4] == ["351", "526"]
+
+    assert row(flop_page, "Hold, worse D edge, light (ps)")[1:3] == ["-5.00", "-33.0"]
+    assert row(flop_page, "CLK capacitance (fF)")[1:3] == ["5.20", "2.00"]
+    assert row(flop_page, "skew between Q and Q_N (%)")[1:5] == ["10.8", "6.50", "at most 10", "fail, pending"]
+
+
+FLOP_FAULTS = {
+    "margin missing":          (Path("margin.json"), remove, "margin.json"),
+    "margin lacks fs":         (Path("margin.json"), rewrite_json(lambda data: data["corners"].pop()),
+                                "no writes at fs"),
+    "margin that does not add": (Path("margin.json"), rewrite_json(set_item(["corners", 0, "writes", 0, "margin"],
+                                                                            0.64)),
+                                 "not its trip less its written level"),
+    "energy missing":          (Path("energy.json"), remove, "energy.json"),
+    "energy lacks an activity": (Path("energy.json"),
+                                 rewrite_json(lambda data: data["flops"]["sky130_fd_sc_hd__dfxtp_1"]["ss"].pop("0.5")),
+                                 ("energy.json", "garbled")),
+    "energy of zero":          (Path("energy.json"),
+                                rewrite_json(set_item(["flops", FLOP, "tt", "0.1", "total"], 0.0)),
+                                "not a figure greater than zero"),
+    "liberty lacks hold":      (FLOP_TT_LIB, edit('"hold_rising"', '"hold_falling"'), "0 hold_rising groups"),
+    "liberty not a flop":      (FLOP_TT_LIB, edit('clocked_on : "CLK"', 'clocked_on : "D"'),
+                                "no ff group clocked on CLK"),
+    "result lacks a setup":    (FLOP_TT, rewrite_json(lambda data: data["constraints"].pop("setup_fall")),
+                                (str(FLOP_TT), "setup_fall")),
+    "kit result missing":      (DFXTP_SS, remove, str(DFXTP_SS)),
+    "report lacks a row":      (REPORT, rewrite_json(lambda data: data["checks"]["spec"]["items"].pop()),
+                                "no row wpff_q_skew"),
+    "sizes missing":           (Path("cells") / FLOP / "sizes.toml", remove, "sizes.toml"),
+}
+
+
+@pytest.mark.parametrize("fault", FLOP_FAULTS)
+def test_a_missing_flop_figure_fails_and_writes_nothing(fault, flop_tree, tmp_path, capsys):
+    target, change, named = FLOP_FAULTS[fault]
+    change(flop_tree / target)
+    out = tmp_path / "out"
+    code = datasheet.main(flop_arguments(flop_tree, out))
+    error = capsys.readouterr().err
+    assert code == 1
+    for fragment in (named,) if isinstance(named, str) else named:
+        assert fragment in error
+    assert not list(out.glob("*.rst"))
+
+
+@pytest.mark.parametrize("ours, kit, crossing", [
+    ([30.0, 40.0, 80.0], [48.0, 52.0, 72.0], 0.34),
+    ([50.0, 40.0, 30.0], [48.0, 52.0, 72.0], 0.1 * 2 / 14),
+    ([30.0, 40.0, 60.0], [48.0, 52.0, 72.0], None),
+    ([48.0, 52.0, 80.0], [48.0, 60.0, 72.0], 0.0),
+])
+def test_break_even(ours, kit, crossing):
+    found = datasheet.break_even((0.0, 0.1, 0.5), ours, kit)
+    assert found == (None if crossing is None else pytest.approx(crossing))

@@ -225,3 +225,40 @@ def test_kit_full_adder():
     cout = cell.pin("COUT")
     assert lookup(cout.timing[0].table("cell_rise"), 0.01, 0.0005) == pytest.approx(0.123358)
     assert lookup(cout.power[0].table("rise_power"), 0.122474, 0.0005) == pytest.approx(0.0000678094)
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+
+def test_flop_groups_and_constraints():
+    cell = liberty.read(CASES / "flop.lib").cell("probe_dff")
+    assert [(ff.state, ff.clocked_on, ff.next_state) for ff in cell.ff] == [(["IQ", "IQ_N"], "CLK", "D")]
+
+    # clock slew first, data slew second, told apart by unequal steps
+    setup, hold = cell.pin("D").timing
+    assert (setup.type, hold.type) == ("setup_rising", "hold_rising")
+    table = setup.table("rise_constraint")
+    assert table.variables == ("related_pin_transition", "constrained_pin_transition")
+    assert lookup(table, 0.04, None, 0.15) == pytest.approx(0.122)
+    assert lookup(table, 0.15, None, 0.04) == pytest.approx(0.123)
+    assert lookup(hold.table("fall_constraint"), 0.15, None, 0.15) == pytest.approx(-0.034)
+    with pytest.raises(LibertyError, match="needs a value of constrained_pin_transition"):
+        lookup(table, 0.04, None)
+
+    width = cell.pin("CLK").timing[0]
+    assert width.type == "min_pulse_width"
+    assert lookup(width.table("rise_constraint"), 0.15, None) == pytest.approx(0.142)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('ff ("IQ","IQ_N") {', 'ff ("IQ") {', r"flop\.lib:\d+: ff of cell probe_dff needs two state names, not 1"),
+    ('            next_state : "D";\n', '', r"ff of cell probe_dff has no next_state"),
+])
+def test_flop_group_that_must_fail(tmp_path, old, new, message):
+    text = (CASES / "flop.lib").read_text()
+    assert old in text
+    path = tmp_path / "flop.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LibertyError, match=message):
+        liberty.read(path)

@@ -2,6 +2,7 @@
 # test_margin.py: flip-flop write margin and its floor
 # ============================================================================
 
+import json
 import re
 import shutil
 from pathlib import Path
@@ -124,6 +125,37 @@ def test_floor_decides_exit(monkeypatch, capsys, tmp_path, past, code):
 
     assert margin.main(["unused.spice", "--work", str(tmp_path)]) == code
     assert table_rows(capsys.readouterr().out)["S"] == ("passes" if code == 0 else "FAILS")
+
+
+def test_json_holds_every_write(monkeypatch, tmp_path):
+    slow, skewed = margin.corners()
+    written = {"ss": [Result("M", 0.25, 0.79), Result("M_N", 0.25, 0.79), Result("S", 0.41, 0.82),
+                      Result("S_N", 0.41, 0.82)],
+               "fs": [Result("M", 0.42, 0.90), Result("M_N", 0.42, 0.90), Result("S", 0.80, 0.92),
+                      Result("S_N", 0.73, 0.92)]}
+    monkeypatch.setattr(margin, "measure", lambda netlist, folder, corner: (corner, written[corner.name]))
+
+    # a write under the floor still leaves its file
+    path = tmp_path / "margin.json"
+    assert margin.main(["flop.spice", "--work", str(tmp_path / "run"), "--json", str(path)]) == 1
+    data = json.loads(path.read_text())
+    assert data["cell"] == CELL and data["floor"] == WRITE_MARGIN_FLOOR
+    assert [corner["corner"] for corner in data["corners"]] == [slow.name, skewed.name]
+    writes = {write["node"]: write for write in data["corners"][1]["writes"]}
+    assert set(writes) == {"M", "M_N", "S", "S_N"}
+    assert writes["S"]["margin"] == pytest.approx(0.92 - 0.80)
+    assert (writes["S"]["written"], writes["S"]["trip"], writes["S"]["passed"]) == (0.80, 0.92, False)
+
+    # the work folder holds it by default
+    assert margin.main(["flop.spice", "--work", str(tmp_path / "run")]) == 1
+    assert (tmp_path / "run" / "margin.json").is_file()
+
+    # a run that stops on an error leaves none
+    def broken(*arguments):
+        raise MarginError("no netlist")
+    monkeypatch.setattr(margin, "measure", broken)
+    assert margin.main(["flop.spice", "--work", str(tmp_path / "run"), "--json", str(path)]) == 2
+    assert not path.exists()
 
 
 def test_worst_write_in_either_order():

@@ -202,8 +202,8 @@ def test_untranslatable_function():
      r"probe_nand2 output Y has no function"),
     ([('function : "!(A&B)";', 'function : "!(A&B)";\n            three_state : "!A";')],
      r"output Y is three-state"),
-    ([('    cell ("probe_nand2") {', '    cell ("probe_nand2") {\n        ff (IQ, IQ_N) {\n            next_state : "A";\n        }')],
-     r"probe_nand2 has a ff group, which udslice/verilog.py does not write"),
+    ([('    cell ("probe_nand2") {', '    cell ("probe_nand2") {\n        latch (IQ, IQ_N) {\n            data_in : "A";\n        }')],
+     r"probe_nand2 has a latch group, which udslice/verilog.py does not write"),
     ([('pg_type : "primary_ground";', 'pg_type : "deep_nwell";')],
      r"pg_pin VSS has pg_type 'deep_nwell'"),
     ([('            direction : "input";\n            capacitance : 0.0023;', '            capacitance : 0.0023;')],
@@ -394,3 +394,137 @@ def test_rail_of_no_input_of_the_function_fails(tmp_path):
     pin = (RAIL_PIN[0], RAIL_PIN[1].replace('"A_N"', '"D_N"'))
     with pytest.raises(VerilogError, match=r"has an arc from D_N, on which its function does not depend"):
         verilog.generate(nand2_variant(tmp_path, pin, rail_arc("positive_unate", "D_N")))
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+
+FLOP_BENCH = """\
+`timescale 1ns / 1ps
+module testbench;
+    reg D, CLK;
+    wire Q, Q_N;
+    real start;
+    probe_dff dut (.D(D), .CLK(CLK), .Q(Q), .Q_N(Q_N));
+    initial begin
+        {D, CLK} = 2'b00;
+        #5 CLK = 1;
+        #5 $display("stored %b %b", Q, Q_N);
+        CLK = 0; D = 1;
+        #5 $display("data alone %b %b", Q, Q_N);
+        CLK = 1;
+        start = $realtime;
+        @(Q) $display("rise %0.3f %b", $realtime - start, Q_N);
+        #5 CLK = 0;
+        #5 D = 0;
+        #5 CLK = 1;
+        start = $realtime;
+        @(Q_N) $display("n rise %0.3f %b", $realtime - start, Q);
+        $finish;
+    end
+endmodule
+"""
+
+
+def flop_variant(tmp_path, *edits):
+    text = (CASES / "flop.lib").read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / "variant.lib"
+    path.write_text(text)
+    return path
+
+
+def test_flop_model():
+    text = verilog.generate(CASES / "flop.lib")["probe_dff"]
+    lines = text.splitlines()
+    for line in ("    reg  IQ;", "    always @(posedge CLK) IQ <= D;", "    assign IQ_N = ~IQ;",
+                 "    assign Q   = IQ;", "    assign Q_N = IQ_N;", "    input  CLK;", "    output Q_N;"):
+        assert line in lines, line
+
+    # paths from the first point of each table, checks at the same clock and data slew
+    assert specify_lines(text) == [
+        "(posedge CLK => (Q +: D)) = (0.301, 0.311);",
+        "(posedge CLK => (Q_N -: D)) = (0.321, 0.331);",
+        "$setup(posedge D, posedge CLK, 0.121);",
+        "$setup(negedge D, posedge CLK, 0.131);",
+        "$hold(posedge CLK, posedge D, -0.021);",
+        "$hold(posedge CLK, negedge D, -0.031);",
+        "`ifndef YOSYS",
+        "$width(posedge CLK, 0.141);",
+        "$width(negedge CLK, 0.151);",
+        "`endif",
+    ]
+
+
+def test_flop_at_the_other_point(tmp_path):
+    paths = verilog.write(CASES / "flop.lib", tmp_path, slew_ns=0.15, load_pf=0.012)
+    text = paths[0].read_text()
+    assert specify_lines(text)[:6] == [
+        "(posedge CLK => (Q +: D)) = (0.304, 0.314);",
+        "(posedge CLK => (Q_N -: D)) = (0.324, 0.334);",
+        "$setup(posedge D, posedge CLK, 0.124);",
+        "$setup(negedge D, posedge CLK, 0.134);",
+        "$hold(posedge CLK, posedge D, -0.024);",
+        "$hold(posedge CLK, negedge D, -0.034);",
+    ]
+    assert "$width(negedge CLK, 0.152);" in specify_lines(text)
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([('timing_type : "hold_rising";', 'timing_type : "hold_falling";')],
+     r"pin D has a hold_falling check, which is not written"),
+    ([('                timing_type : "hold_rising";\n', ''), ('related_pin : "CLK";\n                rise_constraint ("vio_2_2") {\n'
+       '                    index_1 ("0.04, 0.15");\n                    index_2 ("0.04, 0.15");\n'
+       '                    values ("-0.021', 'related_pin : "CLK";\n                timing_type : "setup_rising";\n'
+       '                rise_constraint ("vio_2_2") {\n                    index_1 ("0.04, 0.15");\n'
+       '                    index_2 ("0.04, 0.15");\n                    values ("-0.021')],
+     r"needs setup_rising and hold_rising on its data pin"),
+    ([('timing_type : "min_pulse_width";', 'timing_type : "min_pulse_width";\n                related_output_pin : "Q";'),
+      ('related_pin : "CLK";\n                timing_type : "min_pulse_width";', 'related_pin : "D";\n                timing_type : "min_pulse_width";')],
+     r"pin CLK has a min_pulse_width check against D, not CLK"),
+    ([('function : "IQ_N";', 'function : "!IQ";')],
+     r"probe_dff pin Q_N has function '!IQ', not IQ or IQ_N"),
+    ([('            clocked_on : "CLK";\n', '')],
+     r"ff of cell probe_dff has no clocked_on"),
+    ([('clocked_on : "CLK";', 'clocked_on : "CK";')],
+     r"probe_dff ff clocked_on 'CK' is not one input pin"),
+    ([('next_state : "D";', 'next_state : "D&E";')],
+     r"ff next_state: function 'D&E' names E, which is no input pin"),
+    ([('timing_type : "rising_edge";', 'timing_type : "falling_edge";')],
+     r"pin Q has a falling_edge arc, and a flip-flop's outputs take rising_edge arcs only"),
+    ([('values ("0.121, 0.122", "0.123, 0.124");', 'values ("0.121, 0.122");')],
+     r"values of rise_constraint have rows of 2 numbers, where the index needs 2 rows of 2"),
+])
+def test_flop_that_must_fail(tmp_path, edits, message):
+    with pytest.raises((VerilogError, liberty.LibertyError), match=message):
+        verilog.generate(flop_variant(tmp_path, *edits))
+
+
+def test_flop_constraint_off_grid(tmp_path):
+    # the data slew is the constraint table's second index
+    edit = ('index_2 ("0.04, 0.15");\n                    values ("0.121', 'index_2 ("0.05, 0.15");\n                    values ("0.121')
+    with pytest.raises(VerilogError, match=r"constrained_pin_transition 0.04 is not on the grid of rise_constraint "
+                                           r"\(0.05 0.15\), for setup_rising of probe_dff pin D"):
+        verilog.generate(flop_variant(tmp_path, edit))
+
+
+def test_flop_compiles_and_simulates(tmp_path):
+    iverilog, vvp, yosys = tool("iverilog"), tool("vvp"), tool("yosys")
+    model = verilog.write(CASES / "flop.lib", tmp_path / "models")[0]
+    run([iverilog, "-g2012", "-DUSE_POWER_PINS", "-o", str(tmp_path / "alone.vvp"), str(model)], tmp_path)
+    output = run([yosys, "-p", f"read_verilog -specify {model}; hierarchy -top probe_dff; proc; stat"], tmp_path)
+    assert "ERROR" not in output and "$specrule" in output
+
+    bench = tmp_path / "testbench.v"
+    bench.write_text(FLOP_BENCH)
+    run([iverilog, "-g2012", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(model), str(bench)], tmp_path)
+    output = run([vvp, "-n", str(tmp_path / "bench.vvp")], tmp_path)
+    assert re.search(r"^stored 0 1$", output, re.M)
+    assert re.search(r"^data alone 0 1$", output, re.M)
+
+    # each output at its own delay: Q_N has not moved when Q rises, Q has when Q_N rises
+    assert re.search(r"^rise 0\.301 1$", output, re.M)
+    assert re.search(r"^n rise 0\.321 0$", output, re.M)

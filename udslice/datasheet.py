@@ -23,6 +23,7 @@ from .char.spice import SpiceError
 from .frame import ROOT, FrameError, frame
 from .lef import LefError
 from .liberty import LibertyError
+from .margin import CORNER as MARGIN_CORNER, SKEWED, WRITES
 from .sizes import SizesError
 
 KIT_CELL = "sky130_fd_sc_hd__fa_1"
@@ -52,6 +53,8 @@ class Sources:
     config: Path
     kit_lef: Path
     kit_cdl: Path
+    margin: Path = ROOT / "build" / "margin" / "margin.json"
+    energy: Path = ROOT / "build" / "energy" / "wpff_energy.json"
 
 
 def shown(path):
@@ -416,7 +419,7 @@ def transistors(path, cell):
     models = Counter()
     for line in block[1].splitlines()[1:]:
         if line[:1].upper() in ("M", "X"):
-            model = re.search(r"\b(?:sky130_fd_pr__)?([np]fet_\w+)", line)
+            model = re.search(r"\b(?:sky130_fd_pr__)?((?:special_)?[np]fet_\w+)", line)
             if model is None:
                 raise DatasheetError(f"{path}: device of {cell} with no fet model: {line.strip()}")
             models[model[1]] += 1
@@ -651,24 +654,25 @@ def timing_section(inputs, name, pins, outputs):
     return lines + table(header, rows)
 
 
-def leakage_section(inputs, name):
+def leakage_section(inputs, name, number_of=5):
     cells = inputs.cells(name)
     rows, count_of = [], set()
     for corner in inputs.corners:
         states = liberty_leakage(inputs.libraries[corner], cells[corner])
         count_of.add(len(states))
         rows.append((corner, *(number(value * 1e3) for value in spread(states))))
-    lines = heading("5. Leakage", "=")
+    lines = heading(f"{number_of}. Leakage", "=")
     lines += paragraph(f"Leakage over all {' or '.join(map(str, sorted(count_of)))} input states of the Liberty "
                        "is given below in pW.")
     return lines + table(("Corner", "Mean", "Least", "Greatest"), rows)
 
 
-def balance_section(inputs, rows_wanted, loads_and_figures, labels=None, walk="every edge of the input cube"):
+def balance_section(inputs, rows_wanted, loads_and_figures, labels=None, walk="every edge of the input cube",
+                    number_of=6):
     corners = list(inputs.corners)
     balance = spec_figures(inputs.sources.report, inputs.report, inputs.config_rows, rows_wanted, corners)
     bench = balance[rows_wanted[0]]["figure"].split(".")[0]
-    lines = heading("6. Balance", "=")
+    lines = heading(f"{number_of}. Balance", "=")
     lines += paragraph(
         f"The independent bench ``benches/{bench}.sp`` walks {walk} on the ``signoff extract`` netlist, "
         f"{loads_and_figures} The rows are those of the specification.")
@@ -1350,8 +1354,427 @@ def tap_page(inputs, name):
     return lines
 
 
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+FLOP_CELL, KIT_FLOP = "udslice_wpff_x1", "sky130_fd_sc_hd__dfxtp_1"
+FLOP_SECTION = ('"A 110 GOPS/W 16-bit Multiplier and Reconfigurable PLA Loop in 90-nm CMOS" '
+                "(IEEE JSSC, 2006), Section V and Fig. 12")
+FLOP_PINS = {
+    "D":   ("input", "data, captured on the rising edge of CLK"),
+    "CLK": ("input", "clock, rising edge"),
+    "Q":   ("output", "stored bit"),
+    "Q_N": ("output", "complement of Q"),
+    **SUPPLY_PINS,
+}
+FLOP_GROUPS = {"wcn": "clock inverter NMOS", "wcp": "clock inverter PMOS", "wdn": "data inverter NMOS",
+               "wdp": "data inverter PMOS", "wmw": "master stacks", "wmn": "master keeper NMOS",
+               "wmp": "master keeper PMOS", "wsw": "slave stacks", "wsn": "slave keeper NMOS",
+               "wsp": "slave keeper PMOS", "won": "output NMOS", "wop": "output PMOS"}
+FLOP_OUTPUTS = ("Q", "Q_N")
+ACTIVITIES = (0.0, 0.1, 0.5)
+
+# shares of one energy entry may each be rounded to 1e-3 fJ
+ENERGY_TOLERANCE_FJ = 0.01
+# the margin file rounds each voltage to 0.1 mV
+MARGIN_TOLERANCE_V = 1e-3
+
+
+def flop_cells(inputs, name):
+    """The cell of each corner's Liberty, checked to be a flop clocked on CLK."""
+    cells = inputs.cells(name)
+    for corner, cell in cells.items():
+        if len(cell.ff) != 1 or cell.ff[0].clocked_on != "CLK" or cell.ff[0].next_state != "D":
+            raise DatasheetError(f"{inputs.libraries[corner].path}: {name} has no ff group clocked on CLK "
+                                 "with next_state D")
+    return cells
+
+
+def flop_arc(library, cell, clock, output, slew_ns, load_pf):
+    """Delay and output slew in ns of the rising_edge arc, each the worse of rise and fall."""
+    where = f"{library.path}: {cell.name}"
+    try:
+        output_pin = cell.pin(output)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    timings = [timing for timing in output_pin.timing if timing.related_pin == clock and timing.type == "rising_edge"]
+    if not timings:
+        raise DatasheetError(f"{where} has no rising_edge arc from {clock} to {output}")
+    time_ns = units(library)[0]
+    figures = {}
+    for key, names in (("delay", ("cell_rise", "cell_fall")), ("slew", ("rise_transition", "fall_transition"))):
+        values = [at_point(table_of(timing, table_name), library, slew_ns, load_pf) * time_ns
+                  for timing in timings for table_name in names]
+        figures[key] = checked(max(values), f"{key} from {clock} to {output}", where)
+    return figures
+
+
+def constraint(library, cell, pin, clock, kind, slew_ns):
+    """{"rise", "fall"} in ns of a setup_rising, hold_rising or min_pulse_width group, with the clock and
+    the constrained pin at one slew. Setup and hold may be negative."""
+    where = f"{library.path}: {cell.name}"
+    try:
+        owner = cell.pin(pin)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    timings = [timing for timing in owner.timing if timing.related_pin == clock and timing.type == kind]
+    if len(timings) != 1:
+        raise DatasheetError(f"{where} has {len(timings)} {kind} groups on {pin} related to {clock}, not one")
+    time_ns = units(library)[0]
+    test = checked if kind == "min_pulse_width" else finite
+    found = {}
+    for edge in ("rise", "fall"):
+        table = table_of(timings[0], f"{edge}_constraint")
+        try:
+            value = liberty.lookup(table, slew_ns / time_ns, None, constrained=slew_ns / time_ns)
+        except LibertyError as error:
+            raise DatasheetError(str(error)) from None
+        found[edge] = test(value * time_ns, f"{kind} {edge}_constraint of {pin}", where)
+    return found
+
+
+def read_flop_result(folder, corner, cell, points, outputs):
+    """A flop's result.json of the points run, with its setup and hold at each point."""
+    result = read_result(folder, corner, cell, points, ("CLK", "D"), ())
+    path = result["path"]
+    raw = read_json(path, "the characterisation result")
+    try:
+        if raw["clock"] != "CLK" or raw["data"] != "D":
+            raise DatasheetError(f"{path}: clocked on {raw['clock']} with data {raw['data']}, not CLK and D")
+        for k, (name, slew, _) in enumerate(points):
+            stated = raw["constraint_slews_ns"][k]
+            if abs(stated - slew) > POINT_TOLERANCE * slew:
+                raise DatasheetError(f"{path}: constraint point {k} is at slew {stated} ns, where the {name} "
+                                     f"point is {slew} ns")
+        result["constraints"] = {
+            key: [finite(raw["constraints"][key][k][0], f"{key} at point {k}", path) for k in range(len(points))]
+            for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+    except (KeyError, IndexError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path}: garbled, {type(error).__name__} {error}") from None
+
+    for output in outputs:
+        edges = {arc["edge"] for arc in result["arcs"] if arc["pin"] == "CLK" and arc["output"] == output}
+        if edges != {"rise", "fall"}:
+            raise DatasheetError(f"{path}: no rising and falling arc from CLK to {output}")
+    return result
+
+
+def read_margin(path, name):
+    """{"floor", "netlist", "corners": {corner: {"vdd", "temp", "writes": {node: figures}}}} of make margin."""
+    path = Path(path)
+    data = read_json(path, "the write margin")
+    try:
+        if data["cell"] != name:
+            raise DatasheetError(f"{path}: holds the margin of {data['cell']}, not of {name}")
+        if not isinstance(data["netlist"], str) or not data["netlist"].strip():
+            raise DatasheetError(f"{path}: names no netlist")
+        found = {"floor": checked(data["floor"], "floor", path), "netlist": data["netlist"], "corners": {}}
+        for entry in data["corners"]:
+            corner = entry["corner"]
+            writes = {}
+            for write in entry["writes"]:
+                node = write["node"]
+                what = f"write of {node} at {corner}"
+                figures = {"written": finite(write["written"], f"written level, {what}", path),
+                           "trip": checked(write["trip"], f"trip, {what}", path),
+                           "margin": finite(write["margin"], f"margin, {what}", path)}
+                if abs(figures["margin"] - (figures["trip"] - figures["written"])) > MARGIN_TOLERANCE_V:
+                    raise DatasheetError(f"{path}: margin of the {what} is {figures['margin']} V, not its trip "
+                                         f"less its written level")
+                writes[node] = figures
+            found["corners"][corner] = {"vdd": checked(entry["vdd"], f"supply at {corner}", path),
+                                        "temp": finite(entry["temp"], f"temperature at {corner}", path),
+                                        "writes": writes}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path}: garbled, {type(error).__name__} {error}") from None
+
+    nodes = [write.node for write in WRITES]
+    for corner in (MARGIN_CORNER, SKEWED):
+        if corner not in found["corners"]:
+            raise DatasheetError(f"{path}: no writes at {corner}")
+        if sorted(found["corners"][corner]["writes"]) != sorted(nodes):
+            raise DatasheetError(f"{path}: writes of {', '.join(found['corners'][corner]['writes']) or 'no node'} "
+                                 f"at {corner}, not of {', '.join(nodes)}")
+    return found
+
+
+def read_energy(path, cells, corners):
+    """({(cell, corner, activity): fJ per cycle}, bench settings) of the energy bench."""
+    path = Path(path)
+    data = read_json(path, "the flip-flop energy")
+    found = {}
+    try:
+        if data["unit"] != "fJ per cycle":
+            raise DatasheetError(f"{path}: energy in {data['unit']!r}, not fJ per cycle")
+        for cell in cells:
+            for corner in corners:
+                for activity in ACTIVITIES:
+                    what = f"energy of {cell} at {corner}, activity {activity:g}"
+                    entry = data["flops"][cell][corner][f"{activity:g}"]
+                    total = checked(entry["total"], what, path)
+                    shares = sum(finite(entry[share], f"{share} share, {what}", path)
+                                 for share in ("clock", "data", "supply"))
+                    if abs(shares - total) > ENERGY_TOLERANCE_FJ:
+                        raise DatasheetError(f"{path}: {what} is {total} fJ, but its shares add up to {shares:.3f}")
+                    found[(cell, corner, activity)] = total
+        setup = {"cycles": checked(data["cycles"], "cycles", path),
+                 "period_ns": checked(data["period_ns"], "period", path), "load": data["load"]}
+        if not isinstance(setup["load"], str) or not setup["load"].strip():
+            raise DatasheetError(f"{path}: names no load")
+    except (KeyError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path}: garbled, {type(error).__name__} {error}") from None
+    return found, setup
+
+
+def reduction(ours, kit):
+    """How much less ours draws than the kit's, in % of the kit's."""
+    return (kit - ours) / kit * 100
+
+
+def break_even(activities, ours, kit):
+    """The activity at which both draw the same, by straight interpolation between the first two measured
+    activities where the difference changes sign, or None."""
+    differences = [mine - theirs for mine, theirs in zip(ours, kit)]
+    for k in range(len(activities) - 1):
+        low, high = differences[k], differences[k + 1]
+        if low == 0:
+            return activities[k]
+        if low * high < 0:
+            return activities[k] + (activities[k + 1] - activities[k]) * low / (low - high)
+    return activities[-1] if differences[-1] == 0 else None
+
+
+def percent(value):
+    """A signed percentage to one decimal."""
+    return f"{value:.1f}"
+
+
+def flop_page(inputs, name):
+    sources = inputs.sources
+    corners = list(inputs.corners)
+    cells = flop_cells(inputs, name)
+    folder, devices, count = cell_parts(sources, name)
+    try:
+        widths = sizes.read(folder / "sizes.toml")
+    except SizesError as error:
+        raise DatasheetError(str(error)) from None
+    lines = heading(name, "=", over=True)
+
+    # design
+    stack = sizes.width_text(checked(widths.get("wsw"), "width wsw", folder / "sizes.toml"))
+    keeper = sizes.width_text(checked(widths.get("wsp"), "width wsp", folder / "sizes.toml"))
+    lines += heading("1. Design", "=")
+    lines += paragraph(
+        f"{name} is the rising-edge write-port master-slave flip-flop of {FLOP_SECTION}. Master and slave are "
+        "each a pair of cross-coupled inverters, written from both sides by a stack of two NMOS, as the write "
+        "port of a register file is. The clock device of each stack sits next to the storage node and the data "
+        "device on VSS. The master's stacks take D and D_N from a local inverter and are clocked by CLK_N from "
+        "a second local inverter, so M follows D while CLK is low. The slave's stacks take M and M_N and are "
+        "clocked by CLK, so S follows M while CLK is high. Output inverters on S_N and S drive Q and Q_N, so "
+        "the outputs' load never sits on a storage node (finding DR-13). "
+        "No storage loop is opened by the clock, so the clock drives six gates only: the local inverter and "
+        "the four NMOS of the stacks.")
+    lines += paragraph(
+        "A write is a fight. The stack pulls one storage node down while that node's keeper PMOS, still driven "
+        "by the other node at its old level, holds it up. The write takes hold once the node falls below the "
+        "trip of the inverter that reads it, which then flips the other node and releases the keeper. The "
+        f"stack must therefore win against the keeper by a margin (section 5). The slave's stacks are {stack} "
+        f"um against a keeper PMOS of {keeper} um. A wider keeper evens the rise and fall of Q but eats the "
+        "margin. Every device has one finger of L = 0.15 um. The widths are "
+        f"{read_widths(folder, FLOP_GROUPS)}.")
+
+    # pins
+    lines += heading("2. Pins", "=")
+    lines += paragraph("The cell has the pins below. Capacitance is the tt Liberty's mean of the rising and "
+                       "falling input.")
+    lines += table(("Pin", "Direction", "Function or use", "Capacitance (fF)"), pin_rows(inputs, name, FLOP_PINS))
+
+    # frame
+    width, height, backend, reason = frame_text(inputs, sources, name, 2)
+    nmos = devices.get("nfet_01v8", 0)
+    lines += heading("3. Frame and area", "=")
+    lines += paragraph(
+        f"The cell is two bit pitches wide and one unithd row tall, {width:.2f} by {height:.2f} um "
+        f"({width * height:.2f} um2), because its {nmos} NMOS gates need as many poly pads in the frame's one "
+        "contact row (finding DR-35). Six diffusion strips run left to right: the clock and data inverters, "
+        "the master stacks (NMOS only), the master keepers, the slave stacks (NMOS only), the slave keepers "
+        "and the output inverters. A register row therefore takes two rows of flops, odd and even bits, with "
+        "a tap after every flop. CLK and D are met2 pins, and Q and Q_N li1 bars on met2 tracks. The cell "
+        f"contains {count} transistors ({device_text(devices)}). The layout was drawn by {backend}, for the "
+        f'reason that the draw step recorded: "{reason}".')
+
+    # timing
+    try:
+        sequential = inputs.settings["sequential"]
+        constraint_load = checked(sequential["load_pf"], "constraint load", characterise.SETTINGS)
+        push_out = checked(sequential["push_out"], "push_out", characterise.SETTINGS)
+    except (KeyError, TypeError):
+        raise DatasheetError(f"{characterise.SETTINGS}: no [sequential] load_pf and push_out") from None
+    lines += heading("4. Timing", "=")
+    lines += paragraph(
+        f"The figures below are read from the Liberty at two of its grid points: {points_text(inputs.points)}. "
+        "Delay and output slew are the worse of the rising and falling output. Delays and slews are in ps.")
+    rows = []
+    for output in FLOP_OUTPUTS:
+        for point_name, slew, load in inputs.points:
+            row = [f"CLK to {output}", point_name]
+            for corner in corners:
+                figures = flop_arc(inputs.libraries[corner], cells[corner], "CLK", output, slew, load)
+                row += [number(figures["delay"] * 1e3), number(figures["slew"] * 1e3)]
+            rows.append(row)
+    lines += table(["Arc", "Point"] + [f"{corner} {figure}" for corner in corners for figure in ("delay", "slew")],
+                   rows)
+
+    lines += paragraph(
+        "Setup, hold and minimum pulse width are read at the same points' input slew, which both CLK and D "
+        f"take, with each output at {constraint_load * 1e3:g} fF. Setup and hold are the bounds at which the "
+        f"flop still captures with every output's delay from CLK at most {push_out:.0%} over its delay with "
+        "the data long settled. A negative hold lets D change before the clock edge. Figures are in ps.")
+    rows = []
+    groups = (("Setup, D rising", "D", "setup_rising", "rise"), ("Setup, D falling", "D", "setup_rising", "fall"),
+              ("Hold, D rising", "D", "hold_rising", "rise"), ("Hold, D falling", "D", "hold_rising", "fall"),
+              ("Pulse width, CLK high", "CLK", "min_pulse_width", "rise"),
+              ("Pulse width, CLK low", "CLK", "min_pulse_width", "fall"))
+    for label, pin, kind, edge in groups:
+        for point_name, slew, _ in inputs.points:
+            row = [label, point_name]
+            for corner in corners:
+                value = constraint(inputs.libraries[corner], cells[corner], pin, "CLK", kind, slew)[edge]
+                row.append(signed(value * 1e3))
+            rows.append(row)
+    lines += table(["Constraint", "Point", *corners], rows)
+
+    # write margin
+    margin = read_margin(sources.margin, name)
+    slow, skewed = (margin["corners"][corner] for corner in (MARGIN_CORNER, SKEWED))
+    lines += heading("5. Write margin", "=")
+    lines += paragraph(
+        f"``make margin`` holds each storage node written against its keeper at DC, with the other node at its "
+        "old level and the latch's clock device on, and sweeps the input of the inverter that reads it for "
+        "its trip. The margin is the trip less the written level and must be at least "
+        f"{margin['floor']:.2f} V. It is taken at {MARGIN_CORNER} ({slow['vdd']:.2f} V, {slow['temp']:g} C) "
+        f"and in the kit's {SKEWED} section at {skewed['vdd']:.2f} V and {skewed['temp']:g} C, whose NMOS is "
+        "slower and PMOS faster than at tt, so the stack is weakest against its keeper there (finding DR-36). "
+        "The writes below are of the netlist named in section 9. Levels are in V.")
+    rows = []
+    for corner in (MARGIN_CORNER, SKEWED):
+        for write in WRITES:
+            figures = margin["corners"][corner]["writes"][write.node]
+            rows.append((write.node, corner, f"{figures['written']:.3f}", f"{figures['trip']:.3f}",
+                         f"{figures['margin']:.3f}", "pass" if figures["margin"] >= margin["floor"] else "fail"))
+    lines += table(("Node", "Corner", "Written", "Trip", "Margin", "Status"), rows)
+
+    lines += leakage_section(inputs, name, 6)
+    lines += balance_section(
+        inputs, ("wpff_q_mismatch", "wpff_q_skew"),
+        "with each output loaded by input A of a static compressor and one slice height of met2. Mismatch is "
+        "the difference of the rising and falling delay from CLK over their mean, the worse of Q and Q_N. Skew "
+        "is the larger difference between Q and Q_N over the two captures, over the mean of the four delays.",
+        {"wpff_q_mismatch": "CLK to Q rise/fall mismatch, worse of Q and Q_N",
+         "wpff_q_skew": "skew between Q and Q_N"},
+        walk="a capture of each level", number_of=7)
+    lines += flop_comparison(inputs, name)
+
+    lines += source_section(inputs, 9, [
+        f"Timing, constraints, leakage, capacitance: ``make lib``, {listed(inputs.liberty_files())}.",
+        f"Write margin: ``make margin``, {listed([sources.margin])}, of {shown(margin['netlist'])}.",
+        f"Comparison: ``make compare``, {shown(Path(sources.points) / 'CORNER' / 'CELL' / 'result.json')} "
+        f"for {' and '.join(corners)} and both flops.",
+        f"Energy per cycle: ``make wpff_energy`` (``benches/wpff_energy.py``), {listed([sources.energy])}.",
+        f"Balance: {report_run(inputs.report)}, {listed(report_files(sources.report))}.",
+        *cell_items(sources, name),
+        f"The kit's size and transistors: {listed([sources.kit_lef, sources.kit_cdl])}.",
+        backend_item(sources),
+    ])
+    return lines
+
+
+def flop_comparison(inputs, name):
+    """Section 8: the flop beside dfxtp_1, and their energy per cycle against data activity."""
+    sources = inputs.sources
+    corners = list(inputs.corners)
+    kinds = (name, KIT_FLOP)
+    results = {}
+    for corner in corners:
+        results[(corner, name)] = read_flop_result(sources.points, corner, name, inputs.points, FLOP_OUTPUTS)
+        results[(corner, KIT_FLOP)] = read_flop_result(sources.points, corner, KIT_FLOP, inputs.points, ("Q",))
+
+    def row(label, figure):
+        return (label, *(figure(results[(corner, kind)]) for corner in corners for kind in kinds))
+
+    def delay(k):
+        return lambda result: number(result_arc(result, "CLK", "Q", k)["delay"] * 1e3)
+
+    def worse(kind, k):
+        return lambda result: signed(max(result["constraints"][f"{kind}_{edge}"][k] for edge in ("rise", "fall"))
+                                     * 1e3)
+
+    rows = []
+    for k, (point_name, _, _) in enumerate(inputs.points):
+        rows.append(row(f"CLK to Q delay, {point_name} (ps)", delay(k)))
+    for kind in ("setup", "hold"):
+        for k, (point_name, _, _) in enumerate(inputs.points):
+            rows.append(row(f"{kind.capitalize()}, worse D edge, {point_name} (ps)", worse(kind, k)))
+    rows.append(row("CLK capacitance (fF)", lambda result: number(result["capacitance"]["CLK"] * 1e3)))
+    rows.append(row("Mean leakage (pW)", lambda result: number(spread(result["leakage"])[0] * 1e3)))
+
+    width, height = lef_size(Path(sources.lef) / f"{name}.lef", name)
+    kit_width, kit_height = lef_size(sources.kit_lef, KIT_FLOP)
+    devices = sum(transistors(Path(sources.cells) / name / f"{name}.cdl", name).values())
+    kit_devices = transistors(sources.kit_cdl, KIT_FLOP)
+    lines = heading(f"8. Comparison with {KIT_FLOP}", "=")
+    lines += paragraph(
+        f"{KIT_FLOP} is the kit's transmission-gate master-slave flip-flop. Both flops were measured by the "
+        "same characteriser at the datasheet points, each on its own ``signoff extract`` netlist, with only Q "
+        "compared, because the kit's flop has no Q_N. Delays are the worse of the rising and falling Q, and "
+        "setup and hold the worse of the two D edges. The Liberty comes from a separate run over the whole "
+        "grid, so it can differ slightly from the udslice columns.")
+    lines += table(("Figure", *(f"{label} {corner}" for corner in corners for label in ("udslice", "dfxtp_1"))),
+                   rows)
+    lines += paragraph(
+        f"The flop takes {width * height:.2f} um2 and {devices} transistors, and the kit's "
+        f"{kit_width * kit_height:.2f} um2 and {sum(kit_devices.values())} ({device_text(kit_devices)}), so "
+        f"ours is {width * height / (kit_width * kit_height):.2f} times as large. The kit's PMOS are "
+        "pfet_01v8_hvt and ours plain pfet_01v8, so the leakage is not like for like.")
+
+    energy, setup = read_energy(sources.energy, kinds, corners)
+    rows = []
+    for activity in ACTIVITIES:
+        row_ = [f"{activity:g}"]
+        for corner in corners:
+            ours, kit = energy[(name, corner, activity)], energy[(KIT_FLOP, corner, activity)]
+            row_ += [number(ours), number(kit), percent(reduction(ours, kit))]
+        rows.append(row_)
+    lines += paragraph(
+        "The energy bench ``benches/wpff_energy.py`` clocks each flop on its own ``signoff extract`` netlist "
+        f"for {setup['cycles']:g} cycles of {setup['period_ns']:g} ns, with D toggled in a fixed random choice of "
+        f"cycles at each data activity (toggles per cycle). The load is {setup['load']}. Energy per cycle is "
+        "the flop's own supply plus what ideal CMOS drivers of CLK and D would draw to charge their pins, so a "
+        "heavier clock pin counts against its flop. Energies are in fJ per cycle. The reduction is how much "
+        "less ours draws in % of dfxtp_1's, and a negative reduction means that ours draws more.")
+    lines += table(["Activity"] + [f"{corner} {label}" for corner in corners
+                                   for label in ("udslice", "dfxtp_1", "reduction")], rows)
+    # break-even by corner
+    crossings, never = [], []
+    for corner in corners:
+        crossing = break_even(ACTIVITIES, [energy[(name, corner, activity)] for activity in ACTIVITIES],
+                              [energy[(KIT_FLOP, corner, activity)] for activity in ACTIVITIES])
+        if crossing is None:
+            lower = energy[(name, corner, ACTIVITIES[0])] < energy[(KIT_FLOP, corner, ACTIVITIES[0])]
+            never.append(f"At {corner} ours draws {'less' if lower else 'more'} at every measured activity.")
+        else:
+            crossings.append(f"{crossing:.2f} at {corner}")
+    sentences = never
+    if crossings:
+        sentences = [f"By straight interpolation between the measured activities, both flops draw the same at "
+                     f"an activity of {' and '.join(crossings)}."] + never
+    lines += paragraph(" ".join(sentences))
+    return lines
+
+
 PAGES = {"udslice_tap": tap_page, "udslice_csa_static_x1": compressor_page, DCVS_SUM: dcvs_page,
-         DCVS_CARRY: dcvs_page, MUX_CELL: mux_page, ENCODER_CELL: encoder_page}
+         DCVS_CARRY: dcvs_page, MUX_CELL: mux_page, ENCODER_CELL: encoder_page, FLOP_CELL: flop_page}
 
 
 def pages(sources, names=None):
@@ -1395,11 +1818,15 @@ def main(argv=None):
     parser.add_argument("--config", default=ROOT / "signoff" / "udslice.toml", help="signoff configuration")
     parser.add_argument("--kit-lef", help="default: the kit's hd LEF under $PDK_ROOT")
     parser.add_argument("--kit-cdl", help="default: the kit's hd CDL under $PDK_ROOT")
+    parser.add_argument("--margin", default=ROOT / "build" / "margin" / "margin.json",
+                        help="write margin of the flip-flop, from make margin")
+    parser.add_argument("--energy", default=ROOT / "build" / "energy" / "wpff_energy.json",
+                        help="energy per cycle of the flip-flops, from make wpff_energy")
     args = parser.parse_args(argv)
 
     sources = Sources(Path(args.lib), Path(args.points), Path(args.report), Path(args.layout_paths), Path(args.lef),
                       Path(args.cells_folder), Path(args.config), kit_file(args.kit_lef, KIT_LEF, parser),
-                      kit_file(args.kit_cdl, KIT_CDL, parser))
+                      kit_file(args.kit_cdl, KIT_CDL, parser), Path(args.margin), Path(args.energy))
     try:
         written = pages(sources, args.cells or None)
     except DatasheetError as error:

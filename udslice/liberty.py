@@ -11,8 +11,9 @@ from pathlib import Path
 # against 0.1224745), and neighbouring grid values are far further apart.
 GRID_TOLERANCE = 1e-5
 
-SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time", "related_pin_transition")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
+CONSTRAINED_VARIABLES = ("constrained_pin_transition",)
 TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 TIME_UNITS_NS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1, "1ns": 1.0}
 LOAD_UNITS_PF = {"ff": 1e-3, "pf": 1.0}
@@ -255,6 +256,14 @@ class Pin:
 
 
 @dataclass
+class Ff:
+    state: list           # the two state variables, such as IQ and IQ_N
+    clocked_on: str
+    next_state: str
+    group: Group
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -263,6 +272,7 @@ class Cell:
     pg_pins: list
     pins: list
     group: Group
+    ff: list = field(default_factory=list)
 
     def pin(self, name):
         for pin in self.pins:
@@ -432,9 +442,18 @@ def read_cell(group, templates):
             raise LibertyError(f"{group.where()}: cell {name} names pin {port} twice")
         seen.add(port)
 
+    flops = []
+    for child in group.find("ff"):
+        if len(child.names) != 2:
+            raise LibertyError(f"{child.where()}: ff of cell {name} needs two state names, not {len(child.names)}")
+        for key in ("clocked_on", "next_state"):
+            if not child.text(key):
+                raise LibertyError(f"{child.where()}: ff of cell {name} has no {key}")
+        flops.append(Ff(list(child.names), child.text("clocked_on"), child.text("next_state"), child))
+
     area = group.number("area") if "area" in group.attributes else None
     leakage = group.number("cell_leakage_power") if "cell_leakage_power" in group.attributes else None
-    return Cell(name, area, leakage, leakage_states, pg_pins, pins, group)
+    return Cell(name, area, leakage, leakage_states, pg_pins, pins, group, flops)
 
 
 def parse(text, path="<text>"):
@@ -475,11 +494,12 @@ def grid_position(index, point, variable, table):
     raise LibertyError(f"{table.where}: {variable} {point:g} is not on the grid of {table.name} ({grid})")
 
 
-def lookup(table, slew, load):
+def lookup(table, slew, load, constrained=None):
     """The table's value at a stated slew and load, in the library's units.
 
     The point must be on the table's grid. An argument for a variable the
-    table does not have is not used.
+    table does not have is not used. In a constraint table slew is the
+    related pin's and constrained the constrained pin's.
     """
     positions = []
     for variable, index in zip(table.variables, (table.index_1, table.index_2)):
@@ -487,6 +507,8 @@ def lookup(table, slew, load):
             point = slew
         elif variable in LOAD_VARIABLES:
             point = load
+        elif variable in CONSTRAINED_VARIABLES:
+            point = constrained
         else:
             raise LibertyError(f"{table.where}: {table.name} is indexed by {variable}, not by slew and load")
         if point is None:

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -293,23 +294,44 @@ def table(corner, results):
     return "\n".join(lines)
 
 
+def record(path, netlist, measured):
+    """Write the writes of every corner as JSON, for the datasheet."""
+    corners = []
+    for corner, results in measured:
+        corners.append({"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                        "writes": [{"node": result.node, "written": round(result.written, 4),
+                                    "trip": round(result.trip, 4), "margin": round(result.margin, 4),
+                                    "passed": result.passed} for result in results]})
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": CELL, "netlist": str(Path(netlist).resolve()), "unit": "V",
+                                "floor": WRITE_MARGIN_FLOOR, "corners": corners}, indent=1) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m udslice.margin",
                                      description=f"DC write margin of the four storage nodes of {CELL}.")
     parser.add_argument("netlist", help="flat netlist holding the .subckt, extracted or sized schematic")
     parser.add_argument("--limits", default=spice.LIMITS, type=Path)
     parser.add_argument("--work", default=ROOT / "build" / "margin", type=Path, help="folder of the decks and logs")
+    parser.add_argument("--json", type=Path, help="the writes as JSON, default margin.json in the work folder")
     arguments = parser.parse_args(argv)
+    json_path = arguments.json or arguments.work / "margin.json"
 
-    failed = []
+    # A run that stops on an error leaves no file, so that the datasheet cannot quote an older run.
+    json_path.unlink(missing_ok=True)
+
+    failed, measured = [], []
     try:
         for corner in corners(arguments.limits):
             corner, results = measure(arguments.netlist, arguments.work / corner.name, corner)
             print(table(corner, results))
+            measured.append((corner, results))
             failed += [f"{result.node} at {corner.name}" for result in results if not result.passed]
     except MarginError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+
+    record(json_path, arguments.netlist, measured)
 
     if failed:
         print(f"error: write of {', '.join(failed)} under the {WRITE_MARGIN_FLOOR:.2f} V floor", file=sys.stderr)

@@ -27,7 +27,7 @@ SUPPLIES = {
 }
 DIRECTIONS = ("input", "output", "inout")
 POLARITIES = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
-UNWRITTEN = ("ff", "latch", "ff_bank", "latch_bank", "statetable", "bus", "bundle")
+UNWRITTEN = ("latch", "ff_bank", "latch_bank", "statetable", "bus", "bundle")
 
 
 class VerilogError(ValueError):
@@ -183,6 +183,8 @@ def module(cell, source, point_text, point, unit_ns, onehot=()):
     for kind in UNWRITTEN:
         if cell.group.find(kind):
             raise VerilogError(f"{where}: {cell.name} has a {kind} group, which udslice/verilog.py does not write")
+    if cell.ff:
+        return flop_module(cell, source, point_text, point, unit_ns)
 
     # ports
     for pin in cell.pins:
@@ -275,6 +277,157 @@ def module(cell, source, point_text, point, unit_ns, onehot=()):
             lines += [f"        {prefix:<{prefix_width}}{path:<{path_width}} = {delays};"]
         lines += ["    endspecify", ""]
 
+    lines += ["endmodule", "`endcelldefine", "", "`default_nettype wire", f"`endif  // {guard}"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+# A flip-flop stores next_state on its clock's rising edge. Its paths are
+# edge-sensitive, from the clock to each output with the polarity of the
+# output to the data, and take the rising_edge tables. Setup, hold and
+# pulse width are read at the same slew on clock and data. Yosys has no
+# $width rule, so those lines are hidden from it.
+
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold"}
+EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
+
+
+def constraint(timing, name, point, unit_ns, what):
+    try:
+        value = lookup(timing.table(name), point[0], None, point[0]) * unit_ns
+    except LibertyError as error:
+        raise VerilogError(f"{error}, for {what}") from None
+    return number_text(value)
+
+
+def flop_lines(cell, point, unit_ns):
+    """(state and logic lines, specify lines) of a flip-flop."""
+    where = cell.group.where()
+    if len(cell.ff) != 1:
+        raise VerilogError(f"{where}: {cell.name} has {len(cell.ff)} ff groups, and only one is written")
+    ff = cell.ff[0]
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+    for name in ff.state:
+        check_name(name, f"{cell.name} ff state", ff.group.where())
+    if ff.clocked_on not in inputs:
+        raise VerilogError(f"{ff.group.where()}: {cell.name} ff clocked_on {ff.clocked_on!r} is not one input pin")
+    try:
+        data = Function(ff.next_state, inputs, f"{ff.group.where()}: {cell.name} ff next_state")
+    except FunctionError as error:
+        raise VerilogError(str(error)) from None
+    stored, inverted = ff.state
+    clock = ff.clocked_on
+    lines = [f"    reg  {stored};", f"    wire {inverted};", "",
+             f"    always @(posedge {clock}) {stored} <= {data.verilog()};",
+             f"    assign {inverted} = ~{stored};"]
+
+    # outputs and their paths
+    paths, checks, widths = [], [], []
+    outputs = [pin for pin in cell.pins if pin.direction == "output"]
+    if not outputs or len(outputs) + len(inputs) != len(cell.pins):
+        raise VerilogError(f"{where}: {cell.name} is a flip-flop, so its pins are inputs and at least one output")
+    assigns = []
+    for pin in outputs:
+        what = f"{cell.name} pin {pin.name}"
+        if pin.function not in ff.state:
+            raise VerilogError(f"{pin.group.where()}: {what} has function {pin.function!r}, not {stored} or {inverted}")
+        assigns.append((pin.name, pin.function))
+        arcs = [timing for timing in pin.timing if timing.type == "rising_edge"]
+        others = [timing for timing in pin.timing if timing.type != "rising_edge"]
+        if others:
+            raise VerilogError(f"{others[0].group.where()}: {what} has a {others[0].type} arc, and a flip-flop's "
+                               "outputs take rising_edge arcs only")
+        if len(arcs) != 1 or arcs[0].related_pin != clock:
+            raise VerilogError(f"{pin.group.where()}: {what} needs one rising_edge arc from {clock}")
+        polarity = "+" if pin.function == stored else "-"
+        paths.append((f"(posedge {clock} => ({pin.name} {polarity}: {data.verilog()}))",
+                      arc_delays(arcs[0], point, unit_ns, f"{what} from {clock}")))
+
+    # constraints
+    for pin in cell.pins:
+        for timing in pin.timing:
+            if pin.direction != "input":
+                continue
+            what = f"{cell.name} pin {pin.name}"
+            if timing.related_pin != clock:
+                raise VerilogError(f"{timing.group.where()}: {what} has a {timing.type} check against "
+                                   f"{timing.related_pin}, not {clock}")
+            if timing.type in CHECKS:
+                for name, edge in EDGES.items():
+                    value = constraint(timing, name, point, unit_ns, f"{timing.type} of {what}")
+                    if CHECKS[timing.type] == "setup":
+                        checks.append(f"$setup({edge} {pin.name}, posedge {clock}, {value});")
+                    else:
+                        checks.append(f"$hold(posedge {clock}, {edge} {pin.name}, {value});")
+            elif timing.type == "min_pulse_width" and pin.name == clock:
+                for name, edge in EDGES.items():
+                    value = constraint(timing, name, point, unit_ns, f"min_pulse_width of {what}")
+                    widths.append(f"$width({edge} {clock}, {value});")
+            else:
+                raise VerilogError(f"{timing.group.where()}: {what} has a {timing.type} check, which is not written")
+    kinds = {line.split("(")[0] for line in checks}
+    if kinds != {"$setup", "$hold"} or len(widths) != 2:
+        raise VerilogError(f"{where}: {cell.name} needs setup_rising and hold_rising on its data pin and "
+                           f"min_pulse_width on {clock}")
+
+    name_width = max(len(name) for name, _ in assigns)
+    lines += [f"    assign {name:<{name_width}} = {function};" for name, function in assigns]
+    path_width = max(len(path) for path, _ in paths)
+    specify = [f"        {path:<{path_width}} = {delays};" for path, delays in paths]
+    specify += [f"        {line}" for line in checks]
+    specify += ["`ifndef YOSYS", *(f"        {line}" for line in widths), "`endif"]
+    return lines, specify
+
+
+def flop_module(cell, source, point_text, point, unit_ns):
+    for pin in cell.pins:
+        check_name(pin.name, f"{cell.name} pin", pin.group.where())
+        if pin.direction not in ("input", "output"):
+            raise VerilogError(f"{pin.group.where()}: {cell.name} pin {pin.name} has direction {pin.direction!r}, "
+                               "and a flip-flop's pins are inputs and outputs")
+    for pg_pin in cell.pg_pins:
+        check_name(pg_pin.name, f"{cell.name} pg_pin", pg_pin.group.where())
+        if pg_pin.type not in SUPPLIES:
+            raise VerilogError(f"{pg_pin.group.where()}: {cell.name} pg_pin {pg_pin.name} has pg_type {pg_pin.type!r}, none of {', '.join(SUPPLIES)}")
+    logic, specify = flop_lines(cell, point, unit_ns)
+    signals = [pin.name for pin in cell.pins]
+    supplies = [pg_pin.name for pg_pin in cell.pg_pins]
+    width = max(map(len, signals + supplies))
+
+    guard = f"{cell.name.upper()}_V"
+    lines = [
+        "// " + "=" * 76,
+        f"// {cell.name}.v: generated cell model, do not edit",
+        f"// Generated by udslice/verilog.py from {source}.",
+        f"// Specify delays are read at {point_text}.",
+        "// " + "=" * 76,
+        "",
+        f"`ifndef {guard}",
+        f"`define {guard}",
+        "",
+        "`timescale 1ns / 1ps",
+        "`default_nettype none",
+        "",
+        "`celldefine",
+        f"module {cell.name} (",
+        *port_lines(signals, width),
+    ]
+    if supplies:
+        lines += ["`ifdef USE_POWER_PINS", "    ,", *port_lines(supplies, width), "`endif"]
+    lines += [");", "", "    // ports"]
+    lines += [f"    {pin.direction:<6} {pin.name:<{width}};" for pin in cell.pins]
+    lines += [""]
+    if supplies:
+        lines += ["    // supplies", "`ifdef USE_POWER_PINS"]
+        lines += [f"    input  {name:<{width}};" for name in supplies]
+        lines += ["`else"]
+        lines += [f"    {SUPPLIES[pg_pin.type]} {pg_pin.name:<{width}};" for pg_pin in cell.pg_pins]
+        lines += ["`endif", ""]
+    lines += ["    // state and logic", *logic, ""]
+    lines += ["    // clock to output in ns, output rise then fall; checks in ns at the same point",
+              "    specify", *specify, "    endspecify", ""]
     lines += ["endmodule", "`endcelldefine", "", "`default_nettype wire", f"`endif  // {guard}"]
     return "\n".join(lines) + "\n"
 

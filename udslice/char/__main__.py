@@ -10,13 +10,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, spice, writer
+from . import characterise, sequential, spice, writer
 from .characterise import CharError
 from .spice import SpiceError
 
 
 def job(cell, corner, folder, points):
-    return characterise.characterise(cell, corner, folder, points=points)
+    kind = sequential if "ff" in characterise.description(cell, characterise.settings()) else characterise
+    return kind.characterise(cell, corner, folder, points=points)
 
 
 def main(argv=None):

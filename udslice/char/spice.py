@@ -95,6 +95,31 @@ def models(process, library=None):
     return lines
 
 
+def special_models(process, netlist, library=None):
+    """The legacy corner files of the special devices that a netlist names (the kit's hd flip-flops use
+    special_nfet_01v8), because the FET sections leave them out."""
+    library = Path(library) if library else combined_library()
+    try:
+        used = set(re.findall(r"\bsky130_fd_pr__special_\w+", Path(netlist).read_text()))
+    except OSError as error:
+        raise SpiceError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
+    if not used:
+        return []
+    corner = library.parent / "corners" / f"{process}.spice"
+    try:
+        text = corner.read_text()
+    except OSError as error:
+        raise SpiceError(f"{corner}: cannot read the special devices' corner ({error.strerror})") from None
+    lines = []
+    for device in sorted(used):
+        found = [line.split()[1].strip("\"'") for line in text.split("\n")
+                 if line.startswith(".include") and f"/{device}__" in line]
+        if not found:
+            raise SpiceError(f"{corner}: no model of {device}, which {netlist} uses")
+        lines += [f'.include "{(corner.parent / name).resolve()}"' for name in found]
+    return lines
+
+
 def whole_models(process):
     """The whole combined library at one corner, for comparison with the FET sections."""
     return [f'.lib "{combined_library()}" {process}']

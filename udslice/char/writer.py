@@ -53,7 +53,7 @@ def area(lef, cell):
 # Header
 # ----------------------------------------------------------------------------
 
-def header(name, corner, slews, loads, supplies):
+def header(name, corner, slews, loads, supplies, constraint_slews=None):
     label = corner.label
     lines = [
         f'library ("{name}") {{',
@@ -104,6 +104,24 @@ def header(name, corner, slews, loads, supplies):
         f"        index_2({index(loads)});",
         "    }",
     ]
+    if constraint_slews:
+        size = len(constraint_slews)
+        lines += [
+            f'    lu_table_template ("constraint_{size}x{size}") {{',
+            '        variable_1 : "related_pin_transition";',
+            '        variable_2 : "constrained_pin_transition";',
+            f"        index_1({index(constraint_slews)});",
+            f"        index_2({index(constraint_slews)});",
+            "    }",
+            f'    lu_table_template ("pulse_{size}") {{',
+            '        variable_1 : "related_pin_transition";',
+            f"        index_1({index(constraint_slews)});",
+            "    }",
+            f'    power_lut_template ("energy_{len(slews)}") {{',
+            '        variable_1 : "input_transition_time";',
+            f"        index_1({index(slews)});",
+            "    }",
+        ]
     for pin, kind in supplies:
         level = corner.vdd if kind in ("primary_power", "nwell") else 0.0
         lines.append(f'    voltage_map("{pin}", {number(level)});')
@@ -114,20 +132,17 @@ def header(name, corner, slews, loads, supplies):
 # Cells
 # ----------------------------------------------------------------------------
 
-def cell_lines(name, entry, result, cell_area, templates):
-    delay_template, energy_template = templates
-    supplies = entry["supplies"]
-    lines = [f'    cell ("{name}") {{', f"        area : {number(cell_area)};"]
+def leakage_lines(leakage):
+    lines = [f"        cell_leakage_power : {number(sum(item['nw'] for item in leakage) / len(leakage))};"]
+    for item in leakage:
+        lines += ["        leakage_power () {", f"            value : {number(item['nw'])};",
+                  f'            when : "{item["when"]}";', "        }"]
+    return lines
 
-    # leakage
-    if result:
-        leakage = result["leakage"]
-        lines.append(f"        cell_leakage_power : {number(sum(item['nw'] for item in leakage) / len(leakage))};")
-        for item in leakage:
-            lines += ["        leakage_power () {", f"            value : {number(item['nw'])};",
-                      f'            when : "{item["when"]}";', "        }"]
 
-    # supplies
+def supply_lines(supplies):
+    """pg_pin groups, and the related supply lines of a signal pin."""
+    lines = []
     bias = {kind: pin for pin, kind in supplies.items()}
     for pin, kind in sorted(supplies.items()):
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";']
@@ -138,7 +153,21 @@ def cell_lines(name, entry, result, cell_area, templates):
         lines += [f'            voltage_name : "{pin}";', "        }"]
     power = bias.get("primary_power")
     ground = bias.get("primary_ground")
-    related = [f'            related_ground_pin : "{ground}";', f'            related_power_pin : "{power}";']
+    return lines, [f'            related_ground_pin : "{ground}";', f'            related_power_pin : "{power}";']
+
+
+def cell_lines(name, entry, result, cell_area, templates):
+    delay_template, energy_template = templates
+    supplies = entry["supplies"]
+    lines = [f'    cell ("{name}") {{', f"        area : {number(cell_area)};"]
+
+    # leakage
+    if result:
+        lines += leakage_lines(result["leakage"])
+
+    # supplies
+    supply, related = supply_lines(supplies)
+    lines += supply
 
     if not entry.get("inputs"):
         return lines + ["    }"]
@@ -202,6 +231,87 @@ def cell_lines(name, entry, result, cell_area, templates):
     return lines + ["    }"]
 
 
+# ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+
+def row_lines(name, template, index_values, row, indent):
+    if len(row) != len(index_values):
+        raise CharError(f"table {name} has {len(row)} values, not {len(index_values)}")
+    return [f'{indent}{name} ("{template}") {{', f"{indent}    index_1({index(index_values)});",
+            *values([row], indent + "    "), f"{indent}}}"]
+
+
+def flop_lines(name, entry, result, cell_area, templates):
+    """A flip-flop as the kit's hd flops are written: an ff group, the clock's pulse widths, setup and
+    hold on the data pin, and rising_edge arcs to each output."""
+    delay_template, energy_template, constraint_template, pulse_template, input_template = templates
+    ff = entry["ff"]
+    clock, data = ff["clocked_on"], ff["next_state"]
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    constraint_slews = result["constraint_slews_ns"]
+    constraints = result["constraints"]
+    indent = "                "
+
+    lines = [f'    cell ("{name}") {{', f"        area : {number(cell_area)};", *leakage_lines(result["leakage"]),
+             '        ff ("IQ","IQ_N") {', f'            clocked_on : "{clock}";', f'            next_state : "{data}";',
+             "        }"]
+    supply, related = supply_lines(entry["supplies"])
+    lines += supply
+
+    # inputs
+    for pin in entry["inputs"]:
+        capacitance = result["capacitance_pf"][pin]
+        energy = result["internal_pj"][pin]
+        lines += [f'        pin ("{pin}") {{', f"            capacitance : {number(capacitance['mean'])};",
+                  f'            clock : "{"true" if pin == clock else "false"}";', '            direction : "input";',
+                  f"            fall_capacitance : {number(capacitance['fall'])};",
+                  "            internal_power () {",
+                  *row_lines("fall_power", input_template, slews, energy["fall"], indent),
+                  *row_lines("rise_power", input_template, slews, energy["rise"], indent),
+                  "            }",
+                  f"            max_transition : {number(slews[-1])};", *related,
+                  f"            rise_capacitance : {number(capacitance['rise'])};"]
+        if pin == clock:
+            lines += ["            timing () {",
+                      *row_lines("fall_constraint", pulse_template, constraint_slews, constraints["pulse_low"], indent),
+                      f'                related_pin : "{clock}";',
+                      *row_lines("rise_constraint", pulse_template, constraint_slews, constraints["pulse_high"], indent),
+                      '                timing_type : "min_pulse_width";', "            }"]
+        else:
+            for kind in ("setup", "hold"):
+                lines += ["            timing () {",
+                          *table("fall_constraint", constraint_template, constraint_slews, constraint_slews,
+                                 constraints[f"{kind}_fall"], indent),
+                          f'                related_pin : "{clock}";',
+                          *table("rise_constraint", constraint_template, constraint_slews, constraint_slews,
+                                 constraints[f"{kind}_rise"], indent),
+                          f'                timing_type : "{kind}_rising";', "            }"]
+        lines.append("        }")
+
+    # outputs
+    for output, function in entry["outputs"].items():
+        arcs = {arc["output_edge"]: arc for arc in result["arcs"] if arc["output"] == output}
+        if set(arcs) != {"rise", "fall"}:
+            raise CharError(f"{name}: the arc from {clock} to {output} lacks an edge")
+        lines += [f'        pin ("{output}") {{', '            direction : "output";',
+                  f'            function : "{function}";', "            internal_power () {",
+                  *table("fall_power", energy_template, slews, loads, arcs["fall"]["energy_pj"], indent),
+                  f'                related_pin : "{clock}";',
+                  *table("rise_power", energy_template, slews, loads, arcs["rise"]["energy_pj"], indent),
+                  "            }",
+                  f"            max_capacitance : {number(loads[-1])};", *related,
+                  "            timing () {",
+                  *table("cell_fall", delay_template, slews, loads, arcs["fall"]["delay_ns"], indent),
+                  *table("cell_rise", delay_template, slews, loads, arcs["rise"]["delay_ns"], indent),
+                  *table("fall_transition", delay_template, slews, loads, arcs["fall"]["slew_ns"], indent),
+                  f'                related_pin : "{clock}";',
+                  *table("rise_transition", delay_template, slews, loads, arcs["rise"]["slew_ns"], indent),
+                  '                timing_sense : "non_unate";', '                timing_type : "rising_edge";',
+                  "            }", "        }"]
+    return lines + ["    }"]
+
+
 def mean(tables):
     rows = len(tables[0])
     return [[sum(each[i][j] for each in tables) / len(tables) for j in range(len(tables[0][i]))] for i in range(rows)]
@@ -214,16 +324,29 @@ def library(name, corner, cells, results, table, lef):
     supplies = {}
     for cell in cells:
         supplies.update(description(cell, table)["supplies"])
+    flops = [cell for cell in cells if "ff" in description(cell, table)]
+    constraint_slews = table["sequential"]["constraint_slew_ns"] if flops else None
     for cell, result in results.items():
         if result["slews_ns"] != slews or result["loads_pf"] != loads:
             raise CharError(f"{cell}: characterised on another grid than the library's")
         if result["corner"] != corner.name:
             raise CharError(f"{cell}: characterised at {result['corner']}, not {corner.name}")
+        if cell in flops and result.get("constraint_slews_ns") != constraint_slews:
+            raise CharError(f"{cell}: constraints characterised at other slews than the library's")
 
     templates = (f"delay_{len(slews)}x{len(loads)}", f"energy_{len(slews)}x{len(loads)}")
+    if flops:
+        size = len(constraint_slews)
+        flop_templates = (*templates, f"constraint_{size}x{size}", f"pulse_{size}", f"energy_{len(slews)}")
     lines = [f"/* Generated by udslice/char from the signoff extract netlists. Do not edit. */",
-             *header(name, corner, slews, loads, sorted(supplies.items()))]
+             *header(name, corner, slews, loads, sorted(supplies.items()), constraint_slews)]
     for cell in cells:
-        lines += [""] + cell_lines(cell, description(cell, table), results.get(cell), area(lef, cell), templates)
+        entry = description(cell, table)
+        if cell in flops:
+            if cell not in results:
+                raise CharError(f"{cell}: has inputs but no characterisation result")
+            lines += [""] + flop_lines(cell, entry, results[cell], area(lef, cell), flop_templates)
+        else:
+            lines += [""] + cell_lines(cell, entry, results.get(cell), area(lef, cell), templates)
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -44,13 +44,15 @@ The steps can also be run one at a time. The ones that take time print it.
 |-------------------|-----------------------------------------------------------------------|
 | `make gds`        | draws every cell into `build/gds/`                                    |
 | `make lef`        | draws the cells and writes their LEF into `build/lef/`                |
-| `make extract`    | `signoff extract` of our cells and of the kit's fa_1 and mux2_1       |
+| `make extract`    | `signoff extract` of our cells and of the kit's fa_1, mux2_1 and dfxtp_1 |
 | `make lib`        | characterises every cell at tt and ss into `build/lib/`               |
 | `make verilog`    | writes the Verilog models from the tt Liberty into `build/verilog/`   |
-| `make compare`    | measures our cells, fa_1, mux2_1 and a mux2_1 tree at the datasheet points |
+| `make compare`    | measures our cells, fa_1, mux2_1, a mux2_1 tree and dfxtp_1 at the datasheet points |
 | `make block`      | places and routes the block of `block/` with OpenROAD                 |
 | `make booth`      | counts the partial-product bits and checks the Booth model's products |
 | `make table1`     | simulates the extracted encoder and mux against Table I at tt and ss  |
+| `make margin`     | write margin of the flip-flop's storage nodes at ss and fs            |
+| `make wpff_energy` | flip-flop and dfxtp_1 energy per cycle at data activity 0, 0.1, 0.5 |
 | `make datasheets` | writes the datasheets into `build/datasheets/` after a signoff run    |
 | `make views`      | copies the built LEF, Liberty and Verilog over the committed ones     |
 | `make docs`       | copies the built datasheets over those in `doc/datasheets/`           |
@@ -75,6 +77,7 @@ plan is listed in `signoff/pending`.
 | `udslice_csa_dcvs_carry_x1` | DCVS majority carry slice, 14 transistors  | 7.82 x 2.72  | A A_N B B_N C C_N CO CO_N VDD VSS VPB VNB     |
 | `udslice_booth_enc_x1`      | Table I Booth encoder, 60 transistors      | 23.46 x 2.72 | M2 M1 M0 Y15 SEL0..SEL5 NEG E VDD VSS VPB VNB |
 | `udslice_booth_mux6_x1`     | one-hot 6:1 Booth select, 24 transistors   | 15.64 x 2.72 | SEL0..SEL5 Y Y_N YP YP_N PP VDD VSS VPB VNB   |
+| `udslice_wpff_x1`           | write-port flip-flop, rising edge, 24 transistors | 15.64 x 2.72 | D CLK Q Q_N VDD VSS VPB VNB           |
 
 Each cell is defined in `cells/NAME/` by its schematic `NAME.cdl`, its
 sizes `sizes.toml` and its layout recipe `layout.py`. The recipe places and
@@ -131,6 +134,23 @@ muxes with taps between them, listed for signoff like the DCVS pair: its
 selects are labelled on the first mux only, so LVS shows the others joined
 by abutment and by the wires that the composer carries over the taps.
 
+The write-port flip-flop follows Section V and Fig. 12 of the paper. Master
+and slave are each a pair of cross-coupled inverters written from both
+sides by a stack of two NMOS, the clock device next to the storage node and
+the data device on VSS. The master's stacks are clocked by CLK_N from a local
+inverter and the slave's by CLK, so the clock drives six gates, and Q and
+Q_N come from output inverters on the slave's nodes (finding DR-13). The
+cell is two bit pitches wide, because its 16 NMOS gates need 16 poly pads in
+the one contact row of the frame (finding DR-35), and it is drawn by the gate
+row of `udslice/layout/gates.py`, which also places units with an NMOS strip
+only. CLK and D are met2 pins and Q and Q_N li1 bars on met2 tracks. The
+write is a fight between a stack and a keeper PMOS, so `make margin`
+(`udslice/margin.py`) holds each storage node written against its keeper at
+DC, with the opposite node at its old level, and demands that it ends at
+least 0.15 V past the trip of the inverter that reads it. It runs at ss and in
+the kit's fs section at the same supply and temperature, whose NMOS is slower
+and PMOS faster than tt, the worse case by finding DR-36.
+
 Slices with plain pfet_01v8 draw an hvtp strip on the VDD rail, so they
 abut the kit's hd cells, whose hvtp reaches their VDD edge. This limits
 their PMOS to 0.865 um per finger (finding DR-12 in
@@ -154,6 +174,7 @@ is drawn by gdstk:
 | `udslice_csa_dcvs_carry_x1` | gdstk   | the kit's PDKMaster technology has no layer for npc                |
 | `udslice_booth_enc_x1`      | gdstk   | the kit's PDKMaster technology has no layer for npc                |
 | `udslice_booth_mux6_x1`     | gdstk   | the kit's PDKMaster technology has no layer for npc                |
+| `udslice_wpff_x1`           | gdstk   | the kit's PDKMaster technology has no layer for npc                |
 
 It also places a licon with 0.12 um of diffusion past it where the slices
 use the kit's 0.06 um (licon.5c), and it writes net labels only at the
@@ -197,6 +218,24 @@ states are run or screened. A select that PP follows where its data is high
 gets a positive arc and one that PP opposes a negative arc. Where a gate
 joins PP to a data rail (`passed` in `library.toml`), the rail's driver
 charges the load, so the supply energy keeps the load's CV^2 there.
+
+The flip-flop is an `ff` group in the Liberty, characterised by
+`udslice/char/sequential.py` in one ngspice process per corner like every
+other cell. CLK to Q and Q_N are swept over the same 5 x 5 grid for both
+stored levels. Setup and hold of both D edges come from a bisection of ten
+steps at each point of a 3 x 3 grid of CLK and D slews (0.04, 0.15 and
+1.5 ns, so that the Verilog point lies on it) with 2.5 fF on each output,
+and the minimum pulse widths of CLK high and low from the same search over
+the CLK slew. A trial passes when every output reaches its new level with
+no move back of more than 10 % of the swing, CLK to Q and Q_N stay within
+10 % of their delay with D long settled, and a second clock edge moves no
+output by more than 10 %. The search evaluates both ends of its bracket
+first and fails, naming the arc, where neither or both pass. The CLK pin's
+energy is taken with D equal to Q, the clock energy at zero data activity,
+and the D pin's with CLK low, where the master is written. Leakage is read
+in the eight states of CLK, D and the stored level after 100 us of hold,
+because a hold of a few ns reads 10 to 100 times too high. The kit's
+dfxtp_1 is measured by the same code at the datasheet points.
 
 An arc's table holds the slowest side state at each point. Where one input
 edge moves several outputs (A rising with B = 1 and C = 0 moves S and CO),
