@@ -105,6 +105,13 @@ def _opposite(level):
     return tuple(1 - value for value in level) if isinstance(level, tuple) else 1 - level
 
 
+def thresholds(table):
+    """(delay level, (slew low, slew high), settled) as shares of the swing."""
+    found = table["thresholds"]
+    return (float(found["delay"]), (float(found["slew_low"]), float(found["slew_high"])),
+            float(found["settled"]))
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -125,10 +132,7 @@ class Plan:
 
     def __init__(self, cell, corner, table, points=None, reverse_states=False):
         self.cell, self.corner = cell, corner
-        thresholds = table["thresholds"]
-        self.delay_level = float(thresholds["delay"])
-        self.slew_levels = (float(thresholds["slew_low"]), float(thresholds["slew_high"]))
-        self.settled = float(thresholds["settled"])
+        self.delay_level, self.slew_levels, self.settled = thresholds(table)
 
         try:
             self.arcs = logic.arcs(cell.inputs, cell.outputs, cell.onehot)

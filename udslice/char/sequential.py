@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ..frame import ROOT
 from . import logic, spice
-from .characterise import SETTINGS, CharError, description, settings
+from .characterise import SETTINGS, CharError, description, settings, thresholds
 
 PRIME_AT      = 50e-12           # s, the first clock pulse, which sets the stored level
 FAST          = 30e-12           # s, full ramp of every edge that is not measured
@@ -191,10 +191,7 @@ class Plan:
 
     def __init__(self, cell, corner, table, points=None, reverse_ends=False):
         self.cell, self.corner = cell, corner
-        thresholds = table["thresholds"]
-        self.delay_level = float(thresholds["delay"])
-        self.slew_levels = (float(thresholds["slew_low"]), float(thresholds["slew_high"]))
-        self.settled = float(thresholds["settled"])
+        self.delay_level, self.slew_levels, self.settled = thresholds(table)
         sequential = table["sequential"]
         self.constraint_load = float(sequential["load_pf"]) * 1e-12
         self.steps = int(sequential["steps"])

@@ -274,7 +274,11 @@ the sum slice of the first DCVS compressor under a VDD strap and the carry
 slice of the second under a VSS strap. A Booth encoder drives four muxes
 that select a partial-product nibble from a multiplicand nibble, with kit
 inverters for the data rails, the encoder under a VDD and one mux under a
-VSS strap. `block/under_strap.py` fails the
+VSS strap. The sum and carry of the adder are registered in eight
+write-port flip-flops on the rising edge of `clk`, one of them placed under
+a VDD strap. The flow builds the clock tree to their CLK pins and times the
+block at a 5 ns period from the committed tt Liberty, with the other ports
+constrained against the same clock. `block/under_strap.py` fails the
 build unless a strap crosses at least one instance of each slice kind in
 the final DEF. Signoff's `routed` check runs DRC and LVS of the block.
 
