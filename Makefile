@@ -67,6 +67,7 @@ views: verilog
 FLOW_HOME   ?= /opt/orfs/flow
 BLOCK_WORK  := $(CURDIR)/build/block
 BLOCK_FINAL := $(BLOCK_WORK)/results/sky130hd/udslice_block/base
+BLOCK_REPORT := $(BLOCK_WORK)/reports/sky130hd/udslice_block/base/6_finish.rpt
 
 .PHONY: block
 
@@ -80,6 +81,9 @@ block: gds
 	@for cell in $(SLICES); do \
 	    $(PYTHON) block/under_strap.py $(BLOCK_FINAL)/6_final.def lef/$$cell.lef --cell $$cell || exit 1; \
 	done
+	@timing=$$(grep -E '^(tns max|wns max|worst slack max|hold violation count) ' $(BLOCK_REPORT)); \
+	    [ "$$(echo "$$timing" | grep -c .)" -eq 4 ] || { echo "block: $(BLOCK_REPORT) lacks its timing lines"; false; }; \
+	    echo "$$timing" | sed 's/^/block timing: /'
 
 # ----------------------------------------------------------------------------
 # Booth checks

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_wpff_energy.py: flip-flop energy against the kit's Liberty
+# test_wpff_energy.py: flip-flop energy against the clock pin
 # ============================================================================
 
 import os
@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import wpff_energy as energy  # noqa: E402
 
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+FLOP = "udslice_wpff_x1"
+OWN_LIBERTY = ROOT / "lib" / "udslice_tt_025C_1v80.lib"
 # UDSLICE_ENERGY_NETLISTS points the test at another folder of netlists.
 FOLDER = Path(os.environ.get("UDSLICE_ENERGY_NETLISTS", ROOT / "build" / "extracted"))
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" \
@@ -68,6 +70,20 @@ def test_idle_energy_matches_liberty(tmp_path):
         f"supply share {measured['supply']:.2f} fJ, the Liberty's CLK internal energy {supply:.2f} fJ"
     assert abs(measured["total"] / (clock + supply) - 1) < TOLERANCE
     assert abs(measured["data"]) < 0.05
+
+
+def test_own_idle_clock_share_matches_pin_capacitance(tmp_path):
+    text = OWN_LIBERTY.read_text()
+    pin = text.index('pin ("CLK")', text.index(f'cell ("{FLOP}")'))
+    capacitance = float(re.search(r"\bcapacitance : ([\d.]+);", text[pin:])[1]) * 1e3
+    clock = capacitance * VDD ** 2
+
+    measured = energy.measure(energy.Run(FLOP, "tt", 0.0, cycles=10), FOLDER, tmp_path)
+
+    # 15 % holds the difference between the bench's 60 ps edge and the
+    # Liberty's capacitance at the least slew, and still catches a factor of 2.
+    assert abs(measured["clock"] / clock - 1) < 0.15, \
+        f"clock share {measured['clock']:.2f} fJ, C_clk x VDD^2 = {capacitance:.3f} fF x {VDD} V^2 = {clock:.2f} fJ"
 
 
 # ----------------------------------------------------------------------------
