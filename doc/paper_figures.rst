@@ -106,7 +106,8 @@ the kit's ``sky130_fd_sc_hd__dfxtp_1``, a transmission-gate master-slave
 flip-flop with clocked keepers, whose clock drives 12 transistors (two local
 inverters, the pass gates and the clocked keepers).
 
-The energies below come from the run named in the closing paragraph.
+The energies below come from the ``make wpff_energy`` step of the
+``.ci/run`` of the tree committed as 275dba3 on a clean clone on 2026-12-20.
 ``benches/wpff_energy.py`` clocked each flop on its own ``signoff extract``
 netlist for 40 cycles of 4 ns, with D toggled in a fixed random choice of
 cycles (seed 7) and Q loaded by input A of a static compressor and 0.21 fF
@@ -151,5 +152,3 @@ and the nodes that they switch. It breaks even at a much lower activity,
 because each data toggle costs it about 117 fJ at tt against about 52 fJ
 for dfxtp_1 (the slope between activity 0 and 0.5), the contention that
 Section V describes.
-
-.. run: to be named

@@ -395,6 +395,46 @@ on two cores (encoder 2013 and 2038 transients per corner, 592 and 632 s;
 mux 1195 and 1220, 154 and 172 s), the routed block 161 s, the whole
 `signoff run` 291 s, and the whole `.ci/run` 1845 s.
 
+The flip-flop figures below come from the `.ci/run` of the tree committed
+as 275dba3 on a clean clone on 2026-12-20 (eight cores, HOME unset). Every
+signoff check passes on the flop and the block that registers with it, and
+its balance misses the 10 % targets by a little, as `signoff/pending` lists.
+
+| Figure (`make margin`, `bal_wpff`)        | tt       | ss       | fs (1.60 V, 100 C) |
+|-------------------------------------------|----------|----------|--------------------|
+| Write margin, worst node (S)              |          | 0.411 V  | 0.186 V            |
+| CLK to Q and Q_N mismatch, worse output   | 10.7 %   | 12.1 %   |                    |
+| Q against Q_N skew                        | 11.6 %   | 11.6 %   |                    |
+
+The same run characterised the flop and measured sky130_fd_sc_hd__dfxtp_1
+by the same code at the datasheet points. The table gives the tt figures at
+40 ps input slew and 2.5 fF load, and energy per cycle from
+`benches/wpff_energy.py` (40 cycles of 4 ns, Q loaded by a compressor
+input). `doc/datasheets/udslice_wpff_x1.rst` has the rest.
+
+| Figure                              | udslice_wpff_x1 | sky130_fd_sc_hd__dfxtp_1 |
+|-------------------------------------|-----------------|--------------------------|
+| CLK to Q, worse edge                | 261 ps          | 310 ps                   |
+| Setup, worse D edge                 | 335 ps          | 115 ps                   |
+| Hold, worse D edge                  | -4.7 ps         | -32.9 ps                 |
+| CLK pin capacitance                 | 5.20 fF         | 2.04 fF                  |
+| Energy per cycle, data activity 0   | 31.8 fJ         | 48.4 fJ                  |
+| Energy per cycle, data activity 0.1 | 43.5 fJ         | 53.6 fJ                  |
+| Energy per cycle, data activity 0.5 | 90.1 fJ         | 74.4 fJ                  |
+| Area                                | 42.54 um2       | 20.02 um2                |
+| Mean leakage                        | 261 pW (pfet_01v8) | 59 pW (pfet_01v8_hvt) |
+
+The flop draws 34 % less than dfxtp_1 with the data still and 19 % less at
+activity 0.1, where the paper gives 24 % and 13 % against its pass-gate
+flop, and breaks even near activity 0.26 against the paper's 0.55, because
+every data edge fights a keeper (`doc/paper_figures.rst`). Its setup is
+three times dfxtp_1's for the same reason. In that run the flop took 569
+transients and 130 s at tt and 115 s at ss to characterise, its datasheet
+points 28 and 23 s and dfxtp_1's 27 and 26 s, the energy bench 81 s and
+the margin 5 s.
+The routed block met its 5 ns clock with 0.92 ns of setup slack and no hold
+violation, timed by the flow from the committed Liberty.
+
 The static recipe was also drawn and run through signoff `drc`, `lvs`, `abutment`
 and `lef` on 2026-12-19 at four width sets in scratch copies of the tree
 committed as 035af7f: every group at its least width (0.42), every group at
@@ -421,6 +461,21 @@ checks. These runs are not part of CI.
   (DR-22).
 - The mux's select wires run to both cell edges, so two muxes of different
   select groups must never abut (DR-24).
+- The flip-flop misses the 10 % balance and skew targets (10.7 to 12.1 %).
+  Q and Q_N fall only after the slave's keeper PMOS lifts the other node,
+  and a keeper wide enough to even the edges misses the write-margin floor
+  in the fs section (DR-36). Its setup, 335 ps at tt, is three times
+  dfxtp_1's, because the master is written through the same fight.
+- The write margin holds the opposite node at its old level for good, so it
+  is pessimistic: the write comes from both sides, and a flop with the
+  DR-06 keeper still captured in a transient. The margin is the floor that
+  the design keeps, not a prediction of failure.
+- The flop's devices end 3.36 um short of its right edge. The cell keeps
+  two bit pitches so that a flop and its tap fill two bit columns and a tap
+  column of an array.
+- The energy bench loads Q only, so the flop's Q_N switches without a load,
+  and a pulse width at the 1.5 ns clock slew is stated below the ramp,
+  because a narrower triangular pulse still writes the flop.
 
 - The extracted tap has no well node, because Magic takes the ntap and
   ptap as wires. The tap bench `benches/tap_tie.sp` therefore models the
