@@ -518,7 +518,7 @@ width figures are those of DR-35.
        two-pitch layout (0.4 to 0.8 fF) move CLK to Q at tt from 139/154
        to 152/175 ps, 14 % mismatch, and the schematic already misses the
        10 % skew target at tt (10.6 %).
-     - Not fixed by hand sizing. The balance and skew rows stay in
+     - Not fixed by the starting sizes. The balance and skew rows stay in
        ``signoff/pending`` with their measured values until the sizing
        loop tunes the flop under the write-margin floor.
      - The balance bench ``bal_wpff`` on the extracted netlist in every CI

@@ -73,7 +73,7 @@ def test_skewed_section_is_the_worse_write(simulator, tmp_path):
 def hand_deck(corner, stack, keeper_n, keeper_p):
     vdd = corner.vdd
     return "\n".join([
-        "stack against keeper, by hand",
+        "stack against keeper, second deck",
         *spice.models(corner.process),
         f".temp {corner.temp}",
         f"vdd vdd 0 {vdd}",
