@@ -447,6 +447,24 @@ recipes of b90d151 were drawn the same way on 2026-12-20 with every group
 at 0.42 and with every group at its band, and both sets passed the same
 checks. These runs are not part of CI.
 
+CI must end within 60 minutes on two cores. The steps of the `.ci/run` of
+the tree committed as 2b851fd on a clean clone on 2026-12-20, pinned to two
+cores with HOME unset, are set against the plan's budget below. The whole
+run took 2138 s. Characterisation is over its line, with the encoder at
+about 550 s a corner and the flip-flop at 103 and 125 s.
+
+| Step                                      | Budget | 2b851fd, two cores                     |
+|-------------------------------------------|--------|----------------------------------------|
+| apt and pip install                       | 2 min  | 24 s                                   |
+| layout, LEF and `signoff extract`         | 2 min  | 15 s                                   |
+| characterisation, both corners            | 15 min | 1150 s                                 |
+| characterisation of the `_hvt` variants   | 8 min  | none built                             |
+| routed block                              | 4 min  | 113 s                                  |
+| `signoff run`, whole                      | 12 min | 340 s                                  |
+| `make compare`, energy bench, datasheets  | 4 min  | 324 s (242, 81 and 1 s)                |
+| own tests and the write margin            | 8 min  | 133 s (pytest 127 s, margin 6 s)       |
+| Booth model and Table I                   | 1 min  | 37 s                                   |
+
 ## 9. Known limits
 
 - The Booth mux's data pins see PP's load through every open gate, which
