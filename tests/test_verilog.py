@@ -50,8 +50,9 @@ def body(text):
     return lines[rules[1] + 1:]
 
 
-def nand2_variant(tmp_path, *edits):
-    text = (CASES / "nand2.lib").read_text()
+def variant(tmp_path, case, *edits):
+    """The Liberty case with each (old, new) edit made once."""
+    text = (CASES / case).read_text()
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new, 1)
@@ -213,7 +214,7 @@ def test_untranslatable_function():
 ])
 def test_bad_arcs_and_pins(tmp_path, edits, message):
     with pytest.raises((VerilogError, liberty.LibertyError), match=message):
-        verilog.generate(nand2_variant(tmp_path, *edits))
+        verilog.generate(variant(tmp_path, "nand2.lib", *edits))
 
 
 def test_unused_arc(tmp_path):
@@ -379,7 +380,7 @@ def rail_arc(sense, rail="A_N"):
 
 
 def test_complement_rail_takes_the_true_pins_states_turned_over(tmp_path):
-    text = verilog.generate(nand2_variant(tmp_path, RAIL_PIN, rail_arc("positive_unate")))["probe_nand2"]
+    text = verilog.generate(variant(tmp_path, "nand2.lib", RAIL_PIN, rail_arc("positive_unate")))["probe_nand2"]
     assert "    input  A_N;" in text.splitlines()
     assert specify_lines(text) == ["(A -=> Y) = (0.051, 0.041);", "(A_N +=> Y) = (0.052, 0.042);",
                                    "(B -=> Y) = (0.055, 0.045);"]
@@ -387,13 +388,13 @@ def test_complement_rail_takes_the_true_pins_states_turned_over(tmp_path):
 
 def test_complement_rail_with_the_true_pins_sense_fails(tmp_path):
     with pytest.raises(VerilogError, match=r"probe_nand2 pin Y has no positive_unate arc from A_N, which it needs at B=1"):
-        verilog.generate(nand2_variant(tmp_path, RAIL_PIN, rail_arc("negative_unate")))
+        verilog.generate(variant(tmp_path, "nand2.lib", RAIL_PIN, rail_arc("negative_unate")))
 
 
 def test_rail_of_no_input_of_the_function_fails(tmp_path):
     pin = (RAIL_PIN[0], RAIL_PIN[1].replace('"A_N"', '"D_N"'))
     with pytest.raises(VerilogError, match=r"has an arc from D_N, on which its function does not depend"):
-        verilog.generate(nand2_variant(tmp_path, pin, rail_arc("positive_unate", "D_N")))
+        verilog.generate(variant(tmp_path, "nand2.lib", pin, rail_arc("positive_unate", "D_N")))
 
 
 # ----------------------------------------------------------------------------
@@ -425,16 +426,6 @@ module testbench;
     end
 endmodule
 """
-
-
-def flop_variant(tmp_path, *edits):
-    text = (CASES / "flop.lib").read_text()
-    for old, new in edits:
-        assert old in text, old
-        text = text.replace(old, new, 1)
-    path = tmp_path / "variant.lib"
-    path.write_text(text)
-    return path
 
 
 def test_flop_model():
@@ -500,7 +491,7 @@ def test_flop_at_the_other_point(tmp_path):
 ])
 def test_flop_that_must_fail(tmp_path, edits, message):
     with pytest.raises((VerilogError, liberty.LibertyError), match=message):
-        verilog.generate(flop_variant(tmp_path, *edits))
+        verilog.generate(variant(tmp_path, "flop.lib", *edits))
 
 
 def test_flop_constraint_off_grid(tmp_path):
@@ -508,7 +499,7 @@ def test_flop_constraint_off_grid(tmp_path):
     edit = ('index_2 ("0.04, 0.15");\n                    values ("0.121', 'index_2 ("0.05, 0.15");\n                    values ("0.121')
     with pytest.raises(VerilogError, match=r"constrained_pin_transition 0.04 is not on the grid of rise_constraint "
                                            r"\(0.05 0.15\), for setup_rising of probe_dff pin D"):
-        verilog.generate(flop_variant(tmp_path, edit))
+        verilog.generate(variant(tmp_path, "flop.lib", edit))
 
 
 def test_flop_compiles_and_simulates(tmp_path):
