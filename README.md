@@ -234,7 +234,7 @@ first and fails, naming the arc, where neither or both pass. The CLK pin's
 energy is taken with D equal to Q, the clock energy at zero data activity,
 and the D pin's with CLK low, where the master is written. Leakage is read
 in the eight states of CLK, D and the stored level after 100 us of hold,
-because a hold of a few ns reads 10 to 100 times too high. The kit's
+because the supply current is still settling after a few ns. The kit's
 dfxtp_1 is measured by the same code at the datasheet points.
 
 An arc's table holds the slowest side state at each point. Where one input
