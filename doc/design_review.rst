@@ -523,3 +523,24 @@ width figures are those of DR-35.
        loop tunes the flop under the write-margin floor.
      - The balance bench ``bal_wpff`` on the extracted netlist in every CI
        run, through the spec rows ``wpff_q_mismatch`` and ``wpff_q_skew``.
+
+6. Characterisation
+===================
+
+The finding below was made on the committed Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-38
+     - high
+     - In signoff sim of 7e43f13, C to S falling 3 ns after C rose
+       exceeded the sum slice's table by 15 % (tt) and 20 % (ss).
+     - Arcs timed after each input's edge too.
+     - Spec row ``csa_dcvs_sum_c_s_after_edge``.

@@ -268,7 +268,7 @@ def test_pick_that_disagrees_with_the_figures_fails(tmp_path):
     ((1.0e-10, 2.0e-10), 2, False),
 ])
 def test_pick_that_ties_the_slowest_within_echo_precision_agrees(delays, pick, agreed):
-    screened = [{"state": state, "delay": delay} for state, delay in enumerate(delays)]
+    screened = [{"choice": choice, "delay": delay} for choice, delay in enumerate(delays)]
     assert characterise.agrees(pick, screened) is agreed
 
 
@@ -343,3 +343,157 @@ def test_liberty_of_a_pair_cell_lists_both_rails(tmp_path):
     for group in y.split("timing () {")[1:]:
         timing[re.search(r'related_pin : "(\w+)"', group)[1]] = re.search(r'timing_sense : "(\w+)"', group)[1]
     assert timing["A"] == "positive_unate" and timing["A_N"] == "negative_unate"
+
+
+# ----------------------------------------------------------------------------
+# Input history
+# ----------------------------------------------------------------------------
+# In the test XOR2 an edge of B with A = 0 charges a1 through the tree. A
+# few ns after A fell, a1 still sits well below its level at an operating
+# point, so the arc is slower.
+
+POINT = [(0.02, 0.001)]
+
+
+def without_history():
+    table = json.loads(json.dumps(TABLE))
+    table["cell"]["test_dcvs_xor2"]["history"] = False
+    return table
+
+
+def arc_of(result, pin, output, sense, edge):
+    return next(arc for arc in result["arcs"] if (arc["pin"], arc["output"], arc["sense"], arc["output_edge"])
+                == (pin, output, sense, edge))
+
+
+@pytest.fixture(scope="module")
+def xor2_point(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xor2")
+    netlist = CASES / "dcvs_xor2.spice"
+    history = characterise.characterise("test_dcvs_xor2", TT, folder / "history", netlist=netlist, points=POINT,
+                                        table=TABLE)
+    settled = characterise.characterise("test_dcvs_xor2", TT, folder / "settled", netlist=netlist, points=POINT,
+                                        table=without_history())
+    return history, settled
+
+
+def test_history_table_is_never_faster_than_the_operating_point(xor2_point):
+    history, settled = xor2_point
+    for one, other in zip(history["arcs"], settled["arcs"]):
+        assert one["delay_ns"][0][0] >= other["delay_ns"][0][0], one
+
+    slow = arc_of(history, "B", "Y", "positive_unate", "fall")
+    fast = arc_of(settled, "B", "Y", "positive_unate", "fall")
+    assert slow["delay_ns"][0][0] > 1.1 * fast["delay_ns"][0][0]
+    assert slow["worst_situations"] == [["A0 after A fell"]]
+
+
+def test_history_leaves_the_leakage_states_alone(xor2_point):
+    """Leakage is read at DC, where the inputs sit at the state itself, not at the level before an edge."""
+    history, settled = xor2_point
+    assert [item["when"] for item in history["leakage"]] == [item["when"] for item in settled["leakage"]]
+    for one, other in zip(history["leakage"], settled["leakage"]):
+        assert one["nw"] == pytest.approx(other["nw"], rel=1e-6), one["when"]
+
+
+def test_history_delay_against_second_simulation(xor2_point, tmp_path):
+    """B falls with A = 0, after A fell one window earlier: 0.1 ns, plus the full ramp of 20 ps / 0.6,
+    2 ns and 60 ps per fF of the 1 fF load, puts the B edge at 2.19333 ns."""
+    history, _ = xor2_point
+    figure = arc_of(history, "B", "Y", "positive_unate", "fall")["delay_ns"][0][0] * 1e-9
+    vdd, ramp, start = TT.vdd, 0.02e-9 / 0.6, 2.19333e-9
+    deck = "\n".join([
+        "second simulation of the test XOR2 after A fell",
+        *spice.models(TT.process),
+        f".temp {TT.temp:g}",
+        f'.include "{CASES / "dcvs_xor2.spice"}"',
+        f"vsupply vdd 0 {vdd:g}",
+        f"va a 0 pwl(0 {vdd:g} 0.1n {vdd:g} {0.1e-9 + ramp:.6g} 0)",
+        f"vb b 0 pwl(0 {vdd:g} {start:.6g} {vdd:g} {start + ramp:.6g} 0)",
+        f"ba_n a_n 0 v = {vdd:g} - v(a)",
+        f"bb_n b_n 0 v = {vdd:g} - v(b)",
+        "xcell a a_n b b_n y y_n vdd 0 vdd 0 test_dcvs_xor2",
+        "cy y 0 1f",
+        "cy_n y_n 0 1f",
+        ".control",
+        "tran 1p 4.5n",
+        f"meas tran delay trig v(b) val={vdd / 2:g} td={start:.6g} fall=1 targ v(y) val={vdd / 2:g} td={start:.6g} fall=1",
+        "echo SECOND $&delay",
+        ".endc",
+        ".end", ""])
+    output = spice.run(deck, tmp_path)
+    second = float(re.search(r"(?m)^SECOND (\S+)", output)[1])
+    assert abs(figure - second) <= 0.01 * second, f"characteriser {figure * 1e12:.2f} ps, second run {second * 1e12:.2f} ps"
+
+
+def test_history_edge_is_outside_the_energy_and_capacitance(xor2_point):
+    """The A edge before costs some 15 fJ. Counted in, it would about triple the B arc's energy."""
+    history, settled = xor2_point
+    slow = arc_of(history, "B", "Y", "positive_unate", "fall")["energy_pj"][0][0]
+    fast = arc_of(settled, "B", "Y", "positive_unate", "fall")["energy_pj"][0][0]
+    assert 0.8 * fast < slow < 1.5 * fast
+    for pin in ("A", "A_N", "B", "B_N"):
+        ratio = history["capacitance_pf"][pin]["mean"] / settled["capacitance_pf"][pin]["mean"]
+        assert 0.95 < ratio < 1.05, pin
+
+
+def test_history_pick_does_not_depend_on_order(tmp_path):
+    forward = run(tmp_path / "forward", "test_dcvs_xor2")
+    backward = run(tmp_path / "backward", "test_dcvs_xor2", reverse_states=True)
+    for one, other in zip(forward["arcs"], backward["arcs"]):
+        assert one["worst_situations"] == other["worst_situations"]
+        assert one["delay_ns"] == other["delay_ns"]
+    slow = arc_of(forward, "B", "Y", "positive_unate", "fall")
+    assert all(situation == "A0 after A fell" for row in slow["worst_situations"] for situation in row)
+
+
+def test_history_run_sets_the_level_before_each_edge():
+    cell = characterise.Cell.read("test_dcvs_xor2", CASES / "dcvs_xor2.spice", TABLE)
+    plan = characterise.Plan(cell, TT, TABLE, points=POINT)
+    run_ = next(run for run in plan.sweep_runs if run.history == "A" and plan.arcs[run.arc].pin == "B"
+                and plan.levels(run)["A"] == (0, 0))
+    lines = plan.transient(run_)
+    assert f"alterparam pre_A = {TT.vdd:g}" in lines and "alterparam lo_A = 0" in lines
+    assert "alterparam pre_A_N = 0" in lines and f"alterparam lo_A_N = {TT.vdd:g}" in lines
+    assert "alterparam start = 2.19333e-09" in lines
+    assert all("td=2.19333e-09" in line for line in lines if line.startswith(("meas tran delay", "meas tran slew")))
+
+
+@pytest.mark.parametrize("share, level, settled", [
+    (0.899, "high", False), (0.901, "high", True), (0.101, "low", False), (0.099, "low", True)])
+def test_history_edge_must_have_settled(share, level, settled):
+    cell = characterise.Cell.read("test_dcvs_xor2", CASES / "dcvs_xor2.spice", TABLE)
+    plan = characterise.Plan(cell, TT, TABLE, points=POINT)
+    run_ = next(run for run in plan.sweep_runs if run.history == "A" and plan.arcs[run.arc].output == "Y"
+                and plan.arcs[run.arc].output_edge == "fall")
+    # Y falls, so it starts high and Y_N low
+    ready = [share * TT.vdd, 0.0] if level == "high" else [TT.vdd, share * TT.vdd]
+    values = [1e-10, 5e-11, -1e-14, -1e-14, 0.0, 0.0, -1e-12, -1e-12, *ready]
+    if settled:
+        assert plan.figures(run_, values)["delay"] == 1e-10
+    else:
+        with pytest.raises(CharError, match="had not settled"):
+            plan.figures(run_, values)
+
+
+def test_history_run_without_its_levels_fails(tmp_path):
+    cell = characterise.Cell.read("test_dcvs_xor2", CASES / "dcvs_xor2.spice", TABLE)
+    plan = characterise.Plan(cell, TT, TABLE, points=POINT)
+    output = spice.run(plan.deck(spice.models(TT.process)), tmp_path)
+    assert plan.read(output)["transients"] == len(plan.sweep_runs)
+    number = next(run.index for run in plan.sweep_runs if run.history == "B")
+    cut = re.sub(rf"(?m)^(RUN {number}( \S+){{8}})( \S+){{2}}$", r"\1", output)
+    assert cut != output
+    with pytest.raises(CharError, match="after B (rose|fell) at slew .* gave no figure"):
+        plan.read(cut)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"history": "yes"}, "not true or false"),
+    ({"history": True, "onehot": ["A", "B"], "complements": {}}, "one-hot"),
+])
+def test_history_setting_refuses_bad_values(change, message):
+    table = json.loads(json.dumps(TABLE))
+    table["cell"]["test_dcvs_xor2"].update(change)
+    with pytest.raises(CharError, match=message):
+        characterise.Cell.read("test_dcvs_xor2", CASES / "dcvs_xor2.spice", table)

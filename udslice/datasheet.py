@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import lef, liberty, sizes
 from .char import characterise, spice
-from .char.characterise import CharError
+from .char.characterise import SETTLE, CharError
 from .char.spice import SpiceError
 from .frame import ROOT, FrameError, frame
 from .lef import LefError
@@ -510,6 +510,11 @@ COMPRESSOR_GROUPS = {"carry stage": ("wcn", "wcp"), "sum stage": ("wsn", "wsp"),
 KIT_PINS = {"A": "A", "B": "B", "C": "CIN", "S": "SUM", "CO": "COUT"}
 STATIC_CELL = "udslice_csa_static_x1"
 DCVS_SUM, DCVS_CARRY = "udslice_csa_dcvs_sum_x1", "udslice_csa_dcvs_carry_x1"
+DCVS_HISTORY = (
+    " The tree's inner nodes charge slowly through NMOS followers, so each arc is the slowest over its side "
+    "states and over the input history, from an operating point and after an edge of each input. The two edges "
+    f"are as far apart as the window after the timed one, the ramp plus {SETTLE[0] * 1e9:g} ns and "
+    f"{SETTLE[1] * 1e9:g} ps per fF of load, and the figures hold for input edges at least that far apart.")
 DCVS_INPUTS = ("A", "A_N", "B", "B_N", "C", "C_N")
 DCVS_RAILS = {
     "A":   ("input", "addend bit, true rail"),
@@ -631,7 +636,7 @@ def source_section(inputs, number_of, items):
     return lines
 
 
-def timing_section(inputs, name, pins, outputs):
+def timing_section(inputs, name, pins, outputs, history=""):
     corners = list(inputs.corners)
     cells = inputs.cells(name)
     lines = heading("4. Timing and energy", "=")
@@ -639,7 +644,7 @@ def timing_section(inputs, name, pins, outputs):
         f"The figures below are read from the Liberty at two of its grid points: {points_text(inputs.points)}. "
         "Delay and output slew are the worse of the rising and falling output over both senses of an arc, and "
         "energy is the mean internal energy of the rising and falling output. Delays and slews are in ps and "
-        "energies in fJ.")
+        f"energies in fJ.{history}")
     header = ["Arc", "Point"] + [f"{corner} {figure}" for corner in corners for figure in ("delay", "slew", "energy")]
     rows = []
     for output in outputs:
@@ -870,7 +875,7 @@ def dcvs_page(inputs, name):
         f"they share the VDD rail. The layout was drawn by {backend}, for the reason that the draw step "
         f'recorded: "{reason}".')
 
-    lines += timing_section(inputs, name, ("A", "B", "C"), outputs)
+    lines += timing_section(inputs, name, ("A", "B", "C"), outputs, DCVS_HISTORY)
     lines += leakage_section(inputs, name)
     lines += balance_section(
         inputs, tuple(slice_["rows"]),
@@ -995,8 +1000,9 @@ def dcvs_comparison(inputs):
         "compressor the worse of the true and complement output. Energy per transition is the internal energy "
         "of section 4 averaged over the six input-to-output pairs, where the two rails of a DCVS output count as "
         "one output, so that their shares of an edge add up. Capacitance and leakage of the DCVS compressor add "
-        "both slices. The Liberty comes from a separate run over the whole grid, so it can differ slightly from "
-        "these columns.")
+        "both slices. The DCVS slices are timed over their input history as in section 4, the static compressor "
+        "and fa_1 from an operating point. The Liberty comes from a separate run over the whole grid, so it can "
+        "differ slightly from these columns.")
     lines += table(("Figure", *(f"{label} {corner}" for corner in corners for label in ("DCVS", "static", "fa_1"))),
                    rows)
     lines += paragraph(

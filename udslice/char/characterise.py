@@ -59,15 +59,21 @@ class Cell:
     complements: dict = field(default_factory=dict)   # true input: its complement rail
     onehot: list = field(default_factory=list)        # inputs of which exactly one is high
     passed: dict = field(default_factory=dict)        # output: Function, true where an input drives it
+    history: bool = False                             # each arc also timed after an edge of every input
 
     @classmethod
     def read(cls, name, netlist, table):
         entry = description(name, table)
         cell = cls(name, Path(netlist), list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
-                   dict(entry["supplies"]), dict(entry.get("complements", {})), list(entry.get("onehot", [])))
+                   dict(entry["supplies"]), dict(entry.get("complements", {})), list(entry.get("onehot", [])),
+                   history=entry.get("history", False))
         for pin in cell.onehot:
             if pin not in cell.inputs or pin in cell.complements:
                 raise CharError(f"{name}: one-hot pin {pin} is not an input without a complement rail")
+        if not isinstance(cell.history, bool):
+            raise CharError(f"{name}: history is {cell.history!r}, not true or false")
+        if cell.history and cell.onehot:
+            raise CharError(f"{name}: history is not run for cells with one-hot pins, whose inputs never move alone")
         for output, text in dict(entry.get("passed", {})).items():
             if output not in cell.outputs:
                 raise CharError(f"{name}: passed names {output}, which is not an output")
@@ -125,6 +131,8 @@ class Run:
     slew: float           # s, 20% to 80%
     load: float           # F
     screen: str = ""      # "low" or "high" for a screening run
+    history: str = ""     # the input whose edge comes before the timed one, "" for an operating point
+    choice: int = 0       # side state and history together, the number that the screening picks
 
 
 class Plan:
@@ -144,6 +152,13 @@ class Plan:
                 arc.partners.reverse()
         self.functions = {output: logic.Function(text) for output, text in cell.outputs.items()}
 
+        # Where the tree's inner nodes remember the inputs, each arc also starts
+        # a window after an edge of every input, which leaves those nodes at a
+        # level the operating point never shows.
+        self.histories = [""] + list(cell.inputs) if cell.history else [""]
+        if reverse_states:
+            self.histories.reverse()
+
         # table points
         if points is None:
             self.slews_ns, self.loads_pf = list(table["grid"]["slew_ns"]), list(table["grid"]["load_pf"])
@@ -159,17 +174,19 @@ class Plan:
         self.screen_runs, self.sweep_runs = [], []
         for number, arc in enumerate(self.arcs):
             for state in range(len(arc.states)):
-                if self.screened:
-                    for label, point in (("low", (0, 0)), ("high", (len(self.slews) - 1, len(self.loads) - 1))):
-                        self.screen_runs.append(self.new_run(number, state, point, label))
-                for point in self.points:
-                    self.sweep_runs.append(self.new_run(number, state, point))
+                for history in self.histories:
+                    if self.screened:
+                        for label, point in (("low", (0, 0)), ("high", (len(self.slews) - 1, len(self.loads) - 1))):
+                            self.screen_runs.append(self.new_run(number, state, point, label, history))
+                    for point in self.points:
+                        self.sweep_runs.append(self.new_run(number, state, point, history=history))
         allowed = logic.legal(cell.onehot)
         self.leakage_states = [state for state in logic.states(cell.inputs) if allowed(state)]
 
-    def new_run(self, arc, state, point, screen=""):
+    def new_run(self, arc, state, point, screen="", history=""):
         count = len(self.screen_runs) + len(self.sweep_runs)
-        return Run(count, arc, state, point, self.slews[point[0]], self.loads[point[1]], screen)
+        choice = state * len(self.histories) + self.histories.index(history)
+        return Run(count, arc, state, point, self.slews[point[0]], self.loads[point[1]], screen, history, choice)
 
     # ------------------------------------------------------------------
     # Deck
@@ -197,7 +214,14 @@ class Plan:
                  f'.include "{cell.netlist.resolve()}"', f".param vdd = {corner.vdd:g}",
                  f".param ramp = 100p", f".param edge_at = {EDGE_AT:g}",
                  "vsupply supply 0 {vdd}"]
+        if cell.history:
+            lines.append(".param start = 1n")
         for pin in self.driven():
+            if cell.history:
+                lines.append(f".param pre_{pin} = 0 lo_{pin} = 0 hi_{pin} = 0")
+                lines.append(f"vin_{pin} in_{pin} 0 pwl(0 {{pre_{pin}}} {{edge_at}} {{pre_{pin}}} "
+                             f"{{edge_at + ramp}} {{lo_{pin}}} {{start}} {{lo_{pin}}} {{start + ramp}} {{hi_{pin}}})")
+                continue
             lines.append(f".param lo_{pin} = 0 hi_{pin} = 0")
             lines.append(f"vin_{pin} in_{pin} 0 pwl(0 {{lo_{pin}}} {{edge_at}} {{lo_{pin}}} "
                          f"{{edge_at + ramp}} {{hi_{pin}}})")
@@ -211,9 +235,19 @@ class Plan:
         """(ramp, stop, step) of a run. The step grows with the load, up to STEP_SLOW, because the long
         windows of the heavy loads cost most of the time and their output edges are slow."""
         ramp = run.slew / (self.slew_levels[1] - self.slew_levels[0])
-        stop = EDGE_AT + ramp + SETTLE[0] + SETTLE[1] * run.load * 1e12
+        begin = self.begin(run)
+        stop = begin + ramp + SETTLE[0] + SETTLE[1] * run.load * 1e12
         edge = LOAD_TIME * run.load * 1e12 / EDGE_POINTS
-        return ramp, stop, max(STEP, min(STEP_SLOW, edge), stop / STEPS)
+        timed = stop - begin + EDGE_AT if self.cell.history else stop
+        return ramp, stop, max(STEP, min(STEP_SLOW, edge), timed / STEPS)
+
+    def begin(self, run):
+        """Start of the timed edge. In a cell with history the edge before it gets the same window to
+        settle as the timed edge, so it is over by the characteriser's own test."""
+        if not self.cell.history:
+            return EDGE_AT
+        ramp = run.slew / (self.slew_levels[1] - self.slew_levels[0])
+        return EDGE_AT + ramp + SETTLE[0] + SETTLE[1] * run.load * 1e12
 
     def levels(self, run):
         """{pin: (before, after)} as logic levels, for the run's arc and side state. A one-hot partner
@@ -232,10 +266,33 @@ class Plan:
                 levels[pin] = (side[pin], side[pin])
         return levels
 
+    def previous(self, run):
+        """{pin: level} before the run's history edge: the side state with that input the other way."""
+        levels = {pin: level[0] for pin, level in self.levels(run).items()}
+        if run.history:
+            levels[run.history] = 1 - levels[run.history]
+        return levels
+
+    def origin(self, run):
+        """Start of the run's charge integrals, as far before the timed edge as EDGE_AT."""
+        return self.begin(run) - EDGE_AT if self.cell.history else 0
+
+    def situation(self, run):
+        arc = self.arcs[run.arc]
+        if not run.history:
+            return arc.side(run.state)
+        moved = "rose" if self.levels(run)[run.history][0] else "fell"
+        return f"{arc.side(run.state)} after {run.history} {moved}"
+
     def transient(self, run):
         arc, vdd = self.arcs[run.arc], self.corner.vdd
         ramp, stop, step = self.window(run)
+        begin, origin = self.begin(run), self.origin(run)
         lines = [f"alterparam ramp = {ramp:.6g}"]
+        if self.cell.history:
+            lines.append(f"alterparam start = {begin:.6g}")
+            for pin, level in self.cell.rails(self.previous(run)).items():
+                lines.append(f"alterparam pre_{pin} = {level * vdd:g}")
         for pin, (before, after) in self.cell.rails(self.levels(run)).items():
             lines.append(f"alterparam lo_{pin} = {before * vdd:g}")
             lines.append(f"alterparam hi_{pin} = {after * vdd:g}")
@@ -248,25 +305,29 @@ class Plan:
         out, edge = f"v(out_{arc.output})", arc.output_edge
         rail = self.cell.complements.get(arc.pin)
         first, last = (low, high) if edge == "rise" else (high, low)
+        after = f" td={begin:.6g}" if self.cell.history else ""
         lines += [
             "reset",
             f"tran {step:.4g} {stop:.6g}",
-            f"meas tran delay trig v(in_{arc.pin}) val={middle:g} {arc.input_edge}=1 targ {out} val={middle:g} {edge}=1",
-            f"meas tran slew trig {out} val={first:g} {edge}=1 targ {out} val={last:g} {edge}=1",
-            f"meas tran charge integ i(vsupply) from=0 to={stop:.6g}",
-            f"meas tran input_charge integ i(vin_{arc.pin}) from=0 to={stop:.6g}",
-            f"meas tran rail_charge integ i(vin_{rail}) from=0 to={stop:.6g}" if rail else "let rail_charge = 0",
+            f"meas tran delay trig v(in_{arc.pin}) val={middle:g}{after} {arc.input_edge}=1 "
+            f"targ {out} val={middle:g}{after} {edge}=1",
+            f"meas tran slew trig {out} val={first:g}{after} {edge}=1 targ {out} val={last:g}{after} {edge}=1",
+            f"meas tran charge integ i(vsupply) from={origin:.6g} to={stop:.6g}",
+            f"meas tran input_charge integ i(vin_{arc.pin}) from={origin:.6g} to={stop:.6g}",
+            f"meas tran rail_charge integ i(vin_{rail}) from={origin:.6g} to={stop:.6g}" if rail else "let rail_charge = 0",
             f"meas tran final find {out} at={stop * 0.999:.6g}",
-            f"meas tran leak_before find i(vsupply) at={EDGE_AT / 2:g}",
+            f"meas tran leak_before find i(vsupply) at={origin + EDGE_AT / 2:g}",
             f"meas tran leak_after find i(vsupply) at={stop * 0.999:.6g}",
-            self.echo(run),
-            "destroy all",
         ]
+        if self.cell.history:
+            lines += [f"meas tran ready_{output} find v(out_{output}) at={begin:.6g}" for output in self.cell.outputs]
+        lines += [self.echo(run), "destroy all"]
         return lines
 
-    @staticmethod
-    def echo(run):
-        return f"echo RUN {run.index} $&delay $&slew $&charge $&input_charge $&rail_charge $&final $&leak_before $&leak_after"
+    def echo(self, run):
+        ready = "".join(f" $&ready_{output}" for output in self.cell.outputs) if self.cell.history else ""
+        return (f"echo RUN {run.index} $&delay $&slew $&charge $&input_charge $&rail_charge $&final $&leak_before "
+                f"$&leak_after{ready}")
 
     def control(self):
         lines = [".control", "set noaskquit"]
@@ -279,6 +340,8 @@ class Plan:
         # leakage per input state
         for number, state in enumerate(self.leakage_states):
             for pin, value in self.cell.rails(state).items():
+                if self.cell.history:
+                    lines.append(f"alterparam pre_{pin} = {value * self.corner.vdd:g}")
                 lines += [f"alterparam lo_{pin} = {value * self.corner.vdd:g}",
                           f"alterparam hi_{pin} = {value * self.corner.vdd:g}"]
             lines += ["reset", "op", "let leak = vsupply#branch", f"echo LEAK {number} $&leak", "destroy all"]
@@ -289,7 +352,7 @@ class Plan:
             lines += [self.echo(run),
                       f"if delay > worst_{run.screen}_{run.arc}",
                       f"  let worst_{run.screen}_{run.arc} = delay",
-                      f"  let pick_{run.screen}_{run.arc} = {run.state}",
+                      f"  let pick_{run.screen}_{run.arc} = {run.choice}",
                       "end", "destroy all"]
         if self.screened:
             for number in range(len(self.arcs)):
@@ -299,7 +362,7 @@ class Plan:
         for run in self.sweep_runs:
             body = self.transient(run)
             if self.screened:
-                lines += [f"if (pick_low_{run.arc} = {run.state}) | (pick_high_{run.arc} = {run.state})",
+                lines += [f"if (pick_low_{run.arc} = {run.choice}) | (pick_high_{run.arc} = {run.choice})",
                           *(f"  {line}" for line in body), "end"]
             else:
                 lines += body
@@ -334,10 +397,10 @@ class Plan:
             run = every.get(number)
             if run is None:
                 raise CharError(f"{self.cell.name}: ngspice reported run {number}, which was never planned")
-            if values is None or len(values) != 8 or not all(map(math.isfinite, values)):
+            if values is None or len(values) != self.figure_count() or not all(map(math.isfinite, values)):
                 arc = self.arcs[run.arc]
                 raise CharError(f"{self.cell.name} at {self.corner.name}: arc {arc.name} under "
-                                f"{arc.side(run.state)} at slew {run.slew * 1e9:g} ns, load "
+                                f"{self.situation(run)} at slew {run.slew * 1e9:g} ns, load "
                                 f"{run.load * 1e12:g} pF gave no figure ({' '.join(words)}): an edge did not "
                                 "cross its threshold")
             results[number] = self.figures(run, values)
@@ -354,7 +417,7 @@ class Plan:
                         raise CharError(f"{self.cell.name}: a screening run of arc {arc.name} is missing")
                     if not agrees(int(pick), screened):
                         raise CharError(f"{self.cell.name}: ngspice picked side state {int(pick)} for arc {arc.name} "
-                                        f"at the {label} point, the results give {worst(screened, 'delay')['state']}")
+                                        f"at the {label} point, the results give {worst(screened, 'delay')['choice']}")
 
         tables = []
         for number, arc in enumerate(self.arcs):
@@ -381,15 +444,28 @@ class Plan:
                 "capacitance_pf": self.capacitance(results), "leakage": leakage,
                 "transients": len(results)}
 
+    def figure_count(self):
+        return 8 + (len(self.cell.outputs) if self.cell.history else 0)
+
     def figures(self, run, values):
-        delay, slew, charge, input_charge, rail_charge, final, leak_before, leak_after = values
+        delay, slew, charge, input_charge, rail_charge, final, leak_before, leak_after = values[:8]
         arc, vdd = self.arcs[run.arc], self.corner.vdd
         target = vdd if arc.output_edge == "rise" else 0.0
         if abs(final - target) > self.settled * vdd:
             raise CharError(f"{self.cell.name} at {self.corner.name}: arc {arc.name} under "
-                            f"{arc.side(run.state)} ends at {final:.3f} V, not within "
+                            f"{self.situation(run)} ends at {final:.3f} V, not within "
                             f"{self.settled:.0%} of {target:g} V")
+
+        # every output at its rail when the timed edge starts
+        start = {pin: level[0] for pin, level in self.levels(run).items()}
+        for output, ready in zip(self.cell.outputs, values[8:]):
+            level = vdd * self.functions[output](start)
+            if abs(ready - level) > self.settled * vdd:
+                raise CharError(f"{self.cell.name} at {self.corner.name}: arc {arc.name} under "
+                                f"{self.situation(run)} finds {output} at {ready:.3f} V when it starts, not within "
+                                f"{self.settled:.0%} of {level:g} V, so the edge before it had not settled")
         _, stop, _ = self.window(run)
+        length = stop - self.origin(run)
 
         # Supply energy less leakage and the loads that the supply charged. An
         # output that a pass gate joins to an input is charged by that input's
@@ -407,29 +483,31 @@ class Plan:
             if function(after) > function(before) and not driven_by_input:
                 charged += (run.load if output == arc.output else self.loads[0]) * vdd * vdd
         supplied = -charge * vdd
-        leaking = -0.5 * (leak_before + leak_after) * vdd * stop
+        leaking = -0.5 * (leak_before + leak_after) * vdd * length
         energy = (supplied - leaking - charged) / moved
-        return {"state": run.state, "delay": delay, "slew": slew, "energy": energy,
+        return {"state": run.state, "history": run.history, "choice": run.choice, "situation": self.situation(run),
+                "delay": delay, "slew": slew, "energy": energy,
                 "input_charge": abs(input_charge), "rail_charge": abs(rail_charge),
                 "input_edge": arc.input_edge, "pin": arc.pin,
                 "screen": run.screen}
 
     def table(self, arc, chosen):
-        delay, slew, energy, states = [], [], [], []
+        delay, slew, energy, states, situations = [], [], [], [], []
         for i in range(len(self.slews)):
-            rows = [[], [], [], []]
+            rows = [[], [], [], [], []]
             for j in range(len(self.loads)):
                 if (i, j) not in chosen:
                     continue
                 result = worst(chosen[(i, j)], "delay")
-                for row, key in zip(rows, ("delay", "slew", "energy", "state")):
+                for row, key in zip(rows, ("delay", "slew", "energy", "state", "situation")):
                     row.append(result[key])
-            for whole, row in zip((delay, slew, energy, states), rows):
+            for whole, row in zip((delay, slew, energy, states, situations), rows):
                 if row:
                     whole.append(row)
         return {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "output_edge": arc.output_edge,
                 "states": [arc.side(number) for number in range(len(arc.states))],
                 "worst_states": [[arc.side(k) for k in row] for row in states],
+                "worst_situations": situations,
                 "delay_ns": scaled(delay, 1e9), "slew_ns": scaled(slew, 1e9), "energy_pj": scaled(energy, 1e12)}
 
     def capacitance(self, results):
@@ -454,9 +532,9 @@ class Plan:
 
 
 def agrees(pick, screened):
-    """Whether ngspice's pick is the slowest screened state. ngspice compares full-precision delays and
+    """Whether ngspice's pick is the slowest screened choice. ngspice compares full-precision delays and
     echoes six digits, so a pick that ties the slowest within that precision agrees too."""
-    picked = [result for result in screened if result["state"] == pick]
+    picked = [result for result in screened if result["choice"] == pick]
     if not picked:
         return False
     slowest = worst(screened, "delay")["delay"]

@@ -45,3 +45,10 @@ onehot   = ["S0", "S1", "S2"]
 outputs  = { Y = "(S1&D) | S2" }
 passed   = { Y = "S1" }
 supplies = { VDD = "primary_power", VSS = "primary_ground", VPB = "nwell", VNB = "pwell" }
+
+[cell.test_dcvs_xor2]
+inputs      = ["A", "B"]
+complements = { A = "A_N", B = "B_N" }
+outputs     = { Y = "A^B", Y_N = "!(A^B)" }
+history     = true
+supplies    = { VDD = "primary_power", VSS = "primary_ground", VPB = "nwell", VNB = "pwell" }

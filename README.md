@@ -196,6 +196,7 @@ functions are held in `udslice/char/library.toml`.
 | Output load      | 0.5, 2.5, 5, 12, 30 fF                                                |
 | Thresholds       | 50 % for delays, 20 % and 80 % for slews                              |
 | Side states      | every state screened at the least and greatest table point, the slowest swept |
+| Input history    | DCVS slices: each side state also after an edge of every input, screened with the states |
 | Pin capacitance  | input charge over the swing, mean over the screening runs at the least point |
 | Leakage          | supply current at DC in every input state                             |
 | Energy           | supply energy less leakage and the charged load's CV^2, per arc       |
@@ -209,6 +210,21 @@ tables with the sense turned over, so that timing through the complement
 rail is not lost, and the rail carries no internal power of its own, which
 would count the edge twice. Its capacitance is measured from its own
 source.
+
+In a DCVS tree the inner nodes on the side that is not pulled low are
+charged through NMOS followers from the high node, and they creep towards
+VDD for hundreds of ns. An arc that must charge them again is therefore
+slower a few ns after an input edge than from an operating point. Both
+DCVS slices are marked `history` in `library.toml`, so each of their arcs
+is run from the operating point and after an edge of each input in turn,
+under every side state, and the table keeps the slowest. The edge before
+the timed one gets the same window as the timed edge (the ramp, 2 ns and
+60 ps per fF of load), and every output must be within 10 % of its rail
+when the timed edge starts. Energy and input charge are integrated from
+0.1 ns before the timed edge, so the edge before it is not counted. The
+spec row `csa_dcvs_sum_c_s_after_edge` holds the sum slice's C to S
+falling arc, run by `benches/hist_csa_dcvs_sum.sp` 3 ns after C rose,
+within 5 % of the Liberty at tt and ss.
 
 The Booth mux takes one-hot selects, named in `library.toml` as `onehot`.
 A select never moves alone: each select arc is run with the select that it
@@ -525,6 +541,10 @@ about 550 s a corner and the flip-flop at 103 and 125 s.
   hold only while both rails of a pair switch together, as the
   characteriser and signoff drive them. A rail that arrives late in a block
   is not modelled.
+- The DCVS tables hold for input edges at least one characterisation window
+  apart (about 2.1 ns at the light point). Edges closer together, such as
+  the glitches of a column, leave the tree's inner nodes lower still and the
+  arc slower. The history is one edge of each input, not every sequence.
 - Signoff extracts the slices with capacitance only, so the poly arches
   that join two gates of one input (C_N in the sum slice, B_N in the carry
   slice, about 12 squares each) carry no resistance in any figure here.
