@@ -497,3 +497,17 @@ def test_history_setting_refuses_bad_values(change, message):
     table["cell"]["test_dcvs_xor2"].update(change)
     with pytest.raises(CharError, match=message):
         characterise.Cell.read("test_dcvs_xor2", CASES / "dcvs_xor2.spice", table)
+
+
+# ----------------------------------------------------------------------------
+# Job order
+# ----------------------------------------------------------------------------
+
+def test_largest_cells_are_submitted_first(tmp_path):
+    from udslice.char.__main__ import largest_first
+    for name, devices in (("small", 2), ("large", 5), ("even", 2)):
+        body = "".join(f"X{k} a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" for k in range(devices))
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} a b c d\n{body}.ends\n")
+    assert largest_first(["small", "large", "even"], tmp_path) == ["large", "small", "even"]
+    assert largest_first(["even", "large", "small"], tmp_path) == ["large", "even", "small"]
+    assert largest_first(["missing", "small"], tmp_path) == ["small", "missing"]

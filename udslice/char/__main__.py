@@ -6,18 +6,33 @@ import argparse
 import concurrent.futures
 import json
 import os
+import re
 import sys
 import time
 from pathlib import Path
 
+from ..frame import ROOT
 from . import characterise, sequential, spice, writer
 from .characterise import CharError
 from .spice import SpiceError
+
+NETLISTS = ROOT / "build" / "extracted"
 
 
 def job(cell, corner, folder, points):
     kind = sequential if "ff" in characterise.description(cell, characterise.settings()) else characterise
     return kind.characterise(cell, corner, folder, points=points)
+
+
+def largest_first(cells, folder=NETLISTS):
+    """Cells by transistor count, greatest first and otherwise in the order given. A missing netlist counts
+    none here, and its job fails with the reason."""
+    def count(cell):
+        try:
+            return len(re.findall(r"(?m)^[XxMm]\S*\s", (Path(folder) / f"{cell}.spice").read_text()))
+        except OSError:
+            return 0
+    return sorted(cells, key=lambda cell: -count(cell))
 
 
 def main(argv=None):
@@ -50,9 +65,11 @@ def main(argv=None):
         out = Path(args.out) / ("points" if args.points else "grid")
         tasks, results = {}, {}
         start = time.monotonic()
+        # The largest cells go first, so that the encoder never runs alone at
+        # the end while the other workers stand idle.
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            for name in names:
-                for cell in cells:
+            for cell in largest_first(cells):
+                for name in names:
                     if not characterise.description(cell, table).get("inputs"):
                         continue
                     folder = out / name / cell
