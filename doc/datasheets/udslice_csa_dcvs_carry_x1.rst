@@ -27,12 +27,12 @@ the two rails of a pair switch together.
 ====  =========  =======================================  ================
 Pin   Direction  Function or use                          Capacitance (fF)
 ====  =========  =======================================  ================
-A     input      addend bit, true rail                    1.42
-A_N   input      addend bit, complement rail              1.39
-B     input      addend bit, true rail                    2.80
+A     input      addend bit, true rail                    1.41
+A_N   input      addend bit, complement rail              1.38
+B     input      addend bit, true rail                    2.81
 B_N   input      addend bit, complement rail              2.78
 C     input      addend bit, true rail, fast input        1.46
-C_N   input      addend bit, complement rail, fast input  1.51
+C_N   input      addend bit, complement rail, fast input  1.52
 CO    output     carry, majority of A, B and C            n/a
 CO_N  output     complement of CO                         n/a
 VDD   supply     power rail, top edge                     n/a
@@ -59,23 +59,28 @@ The figures below are read from the Liberty at two of its grid points: light
 (input slew 40 ps, load 2.5 fF) and heavy (input slew 150 ps, load 12 fF).
 Delay and output slew are the worse of the rising and falling output over both
 senses of an arc, and energy is the mean internal energy of the rising and
-falling output. Delays and slews are in ps and energies in fJ.
+falling output. Delays and slews are in ps and energies in fJ. The tree's
+inner nodes charge slowly through NMOS followers, so each arc is the slowest
+over its side states and over the input history, from an operating point and
+after an edge of each input. The two edges are as far apart as the window
+after the timed one, the ramp plus 2 ns and 60 ps per fF of load, and the
+figures hold for input edges at least that far apart.
 
 =========  =====  ========  =======  =========  ========  =======  =========
 Arc        Point  tt delay  tt slew  tt energy  ss delay  ss slew  ss energy
 =========  =====  ========  =======  =========  ========  =======  =========
-A to CO    light  371       118      27.4       691       205      26.5
+A to CO    light  371       118      27.5       691       205      26.5
 A to CO    heavy  446       273      27.4       786       391      25.9
 B to CO    light  333       117      23.6       661       201      23.6
-B to CO    heavy  438       269      23.4       739       384      22.4
+B to CO    heavy  438       269      23.5       739       384      22.4
 C to CO    light  335       120      25.3       617       211      24.4
-C to CO    heavy  431       269      25.6       727       386      23.8
+C to CO    heavy  431       269      25.5       727       386      23.8
 A to CO_N  light  381       118      27.6       712       202      26.6
 A to CO_N  heavy  458       274      27.6       810       392      26.1
 B to CO_N  light  342       117      23.7       640       199      23.6
-B to CO_N  heavy  439       270      23.5       766       386      22.5
+B to CO_N  heavy  439       270      23.4       766       386      22.5
 C to CO_N  light  332       116      23.9       634       198      23.8
-C to CO_N  heavy  430       270      24.0       730       386      22.8
+C to CO_N  heavy  430       270      23.9       730       386      22.8
 =========  =====  ========  =======  =========  ========  =======  =========
 
 5. Leakage
@@ -121,19 +126,21 @@ compressor the worse of the true and complement output. Energy per transition
 is the internal energy of section 4 averaged over the six input-to-output
 pairs, where the two rails of a DCVS output count as one output, so that their
 shares of an edge add up. Capacitance and leakage of the DCVS compressor add
-both slices. The Liberty comes from a separate run over the whole grid, so it
-can differ slightly from these columns.
+both slices. The DCVS slices are timed over their input history as in section
+4, the static compressor and fa_1 from an operating point. The Liberty comes
+from a separate run over the whole grid, so it can differ slightly from these
+columns.
 
 =================================  ==========  =========  ========  ==========  =========  ========
 Figure                             DCVS tt     static tt  fa_1 tt   DCVS ss     static ss  fa_1 ss
 =================================  ==========  =========  ========  ==========  =========  ========
-C to S delay, light (ps)           183         333        525       286         504        915
-C to S delay, heavy (ps)           329         486        639       473         717        1062
+C to S delay, light (ps)           205         333        525       333         504        915
+C to S delay, heavy (ps)           333         486        639       486         717        1062
 A to CO delay, light (ps)          379         227        439       707         325        759
 A to CO delay, heavy (ps)          456         344        549       806         520        915
-Energy per transition, light (fJ)  47.5        13.0       13.9      44.3        10.5       11.0
-Energy per transition, heavy (fJ)  48.3        12.9       13.9      43.5        10.4       11.1
-Greatest input capacitance (fF)    5.74 (B_N)  8.48 (B)   7.43 (A)  5.64 (B_N)  8.37 (B)   7.25 (A)
+Energy per transition, light (fJ)  48.4        13.0       13.9      45.4        10.5       11.0
+Energy per transition, heavy (fJ)  49.3        12.9       13.9      44.6        10.4       11.1
+Greatest input capacitance (fF)    5.74 (B_N)  8.48 (B)   7.43 (A)  5.65 (B_N)  8.37 (B)   7.25 (A)
 Mean leakage (pW)                  148         218        37.0      871         1568       39.1
 =================================  ==========  =========  ========  ==========  =========  ========
 
@@ -164,4 +171,4 @@ The figures come from the runs and files below.
   ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit b90d151.
+The page was written by ``python -m udslice.datasheet`` from commit d6767e6.

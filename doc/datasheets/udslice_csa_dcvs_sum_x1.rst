@@ -27,10 +27,10 @@ the two rails of a pair switch together.
 ===  =========  =======================================  ================
 Pin  Direction  Function or use                          Capacitance (fF)
 ===  =========  =======================================  ================
-A    input      addend bit, true rail                    1.40
-A_N  input      addend bit, complement rail              1.39
+A    input      addend bit, true rail                    1.39
+A_N  input      addend bit, complement rail              1.38
 B    input      addend bit, true rail                    2.56
-B_N  input      addend bit, complement rail              2.95
+B_N  input      addend bit, complement rail              2.96
 C    input      addend bit, true rail, fast input        2.69
 C_N  input      addend bit, complement rail, fast input  2.51
 S    output     sum, A ^ B ^ C                           n/a
@@ -59,23 +59,28 @@ The figures below are read from the Liberty at two of its grid points: light
 (input slew 40 ps, load 2.5 fF) and heavy (input slew 150 ps, load 12 fF).
 Delay and output slew are the worse of the rising and falling output over both
 senses of an arc, and energy is the mean internal energy of the rising and
-falling output. Delays and slews are in ps and energies in fJ.
+falling output. Delays and slews are in ps and energies in fJ. The tree's
+inner nodes charge slowly through NMOS followers, so each arc is the slowest
+over its side states and over the input history, from an operating point and
+after an edge of each input. The two edges are as far apart as the window
+after the timed one, the ramp plus 2 ns and 60 ps per fF of load, and the
+figures hold for input edges at least that far apart.
 
 ========  =====  ========  =======  =========  ========  =======  =========
 Arc       Point  tt delay  tt slew  tt energy  ss delay  ss slew  ss energy
 ========  =====  ========  =======  =========  ========  =======  =========
 A to S    light  456       128      34.1       842       235      32.3
 A to S    heavy  535       290      34.1       946       424      31.9
-B to S    light  299       97.3     20.6       489       150      16.8
-B to S    heavy  386       267      21.2       598       377      16.9
-C to S    light  176       82.5     11.9       276       121      9.28
-C to S    heavy  323       259      13.1       463       361      9.84
+B to S    light  308       99.5     21.4       514       157      18.3
+B to S    heavy  397       269      22.4       623       381      18.3
+C to S    light  204       85.0     13.7       333       127      11.2
+C to S    heavy  327       260      14.8       474       364      11.5
 A to S_N  light  460       131      34.2       851       237      32.4
 A to S_N  heavy  541       291      34.3       957       427      32.1
-B to S_N  light  310       98.1     20.6       505       151      16.9
-B to S_N  heavy  398       268      21.2       617       378      17.0
-C to S_N  light  184       84.2     12.1       288       124      9.35
-C to S_N  heavy  329       261      13.2       473       366      9.86
+B to S_N  light  318       100      21.4       529       158      18.3
+B to S_N  heavy  407       269      22.4       640       381      18.4
+C to S_N  light  206       87.4     13.7       335       131      11.2
+C to S_N  heavy  333       262      14.7       486       369      11.6
 ========  =====  ========  =======  =========  ========  =======  =========
 
 5. Leakage
@@ -121,19 +126,21 @@ compressor the worse of the true and complement output. Energy per transition
 is the internal energy of section 4 averaged over the six input-to-output
 pairs, where the two rails of a DCVS output count as one output, so that their
 shares of an edge add up. Capacitance and leakage of the DCVS compressor add
-both slices. The Liberty comes from a separate run over the whole grid, so it
-can differ slightly from these columns.
+both slices. The DCVS slices are timed over their input history as in section
+4, the static compressor and fa_1 from an operating point. The Liberty comes
+from a separate run over the whole grid, so it can differ slightly from these
+columns.
 
 =================================  ==========  =========  ========  ==========  =========  ========
 Figure                             DCVS tt     static tt  fa_1 tt   DCVS ss     static ss  fa_1 ss
 =================================  ==========  =========  ========  ==========  =========  ========
-C to S delay, light (ps)           183         333        525       286         504        915
-C to S delay, heavy (ps)           329         486        639       473         717        1062
+C to S delay, light (ps)           205         333        525       333         504        915
+C to S delay, heavy (ps)           333         486        639       486         717        1062
 A to CO delay, light (ps)          379         227        439       707         325        759
 A to CO delay, heavy (ps)          456         344        549       806         520        915
-Energy per transition, light (fJ)  47.5        13.0       13.9      44.3        10.5       11.0
-Energy per transition, heavy (fJ)  48.3        12.9       13.9      43.5        10.4       11.1
-Greatest input capacitance (fF)    5.74 (B_N)  8.48 (B)   7.43 (A)  5.64 (B_N)  8.37 (B)   7.25 (A)
+Energy per transition, light (fJ)  48.4        13.0       13.9      45.4        10.5       11.0
+Energy per transition, heavy (fJ)  49.3        12.9       13.9      44.6        10.4       11.1
+Greatest input capacitance (fF)    5.74 (B_N)  8.48 (B)   7.43 (A)  5.65 (B_N)  8.37 (B)   7.25 (A)
 Mean leakage (pW)                  148         218        37.0      871         1568       39.1
 =================================  ==========  =========  ========  ==========  =========  ========
 
@@ -164,4 +171,4 @@ The figures come from the runs and files below.
   ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit b90d151.
+The page was written by ``python -m udslice.datasheet`` from commit d6767e6.

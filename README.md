@@ -352,17 +352,19 @@ The skew of S against S_N is 183 ps (49.5 %) at tt and 288 ps (42.2 %) at
 ss, and of CO against CO_N 154 ps (48.9 %) and 238 ps (40.6 %). Every one
 of these misses its 10 % target and is listed in `signoff/pending`.
 
-The same run measured the DCVS pair, the static compressor and
-sky130_fd_sc_hd__fa_1 at the datasheet points. The table gives the tt
-figures at 40 ps input slew and 2.5 fF load, with the DCVS delays the worse
-of the true and complement output, and energy per transition as defined in
-the datasheets (a pair of rails counts as one output).
+The `.ci/run` of the tree committed as d6767e6 on a clean clone on
+2026-12-20 (two cores, HOME unset) measured the DCVS pair, the static
+compressor and sky130_fd_sc_hd__fa_1 at the datasheet points. The table
+gives the tt figures at 40 ps input slew and 2.5 fF load, with the DCVS
+delays the worse of the true and complement output over the input history
+of section 6, and energy per transition as defined in the datasheets (a
+pair of rails counts as one output).
 
 | Figure                      | DCVS pair (both slices) | udslice_csa_static_x1 | sky130_fd_sc_hd__fa_1 |
 |-----------------------------|-------------------------|-----------------------|-----------------------|
-| C to S delay                | 183 ps                  | 333 ps                | 525 ps                |
+| C to S delay                | 205 ps                  | 333 ps                | 525 ps                |
 | A to CO delay               | 379 ps                  | 227 ps                | 439 ps                |
-| Energy per transition, mean | 47.7 fJ                 | 13.0 fJ               | 13.9 fJ               |
+| Energy per transition, mean | 48.4 fJ                 | 13.0 fJ               | 13.9 fJ               |
 | Transistors                 | 30                      | 28                    | 28                    |
 | Area                        | 42.54 um2               | 21.27 um2             | 20.02 um2             |
 
@@ -370,10 +372,11 @@ The DCVS pair is the fastest through C, the input that sits at the top of
 its trees and takes the sum of the stage above in a column, and the slowest
 through A at the bottom. Its energy is 3.7 times the static compressor's,
 mostly the current that flows while a tree fights its cross-coupled load.
-In that run the characterisation step took 316 s on two cores (sum slice
-746 transients per corner, carry slice 348 and 373, static compressor 572),
-the routed block 91 s and the whole `signoff run` 74 s, 646 s for the
-whole `.ci/run`.
+In that run the sum slice took 1384 transients and 266 s to characterise at
+tt and 1009 and 198 s at ss, and the carry slice 492 and 76 s and 517 and
+83 s. The spec row `csa_dcvs_sum_c_s_after_edge` found the sum slice's C to
+S falling arc 3 ns after C rose 0.8 % faster than the Liberty at tt and
+1.9 % faster at ss.
 
 The Booth figures below come from the `.ci/run` of the tree committed as
 b90d151 on a clean clone on 2026-12-20 (two cores, HOME unset). The balance
@@ -542,7 +545,7 @@ about 550 s a corner and the flip-flop at 103 and 125 s.
   characteriser and signoff drive them. A rail that arrives late in a block
   is not modelled.
 - The DCVS tables hold for input edges at least one characterisation window
-  apart (about 2.1 ns at the light point). Edges closer together, such as
+  apart (about 2.2 ns at the light point). Edges closer together, such as
   the glitches of a column, leave the tree's inner nodes lower still and the
   arc slower. The history is one edge of each input, not every sequence.
 - Signoff extracts the slices with capacitance only, so the poly arches
