@@ -467,22 +467,25 @@ at 0.42 and with every group at its band, and both sets passed the same
 checks. These runs are not part of CI.
 
 CI must end within 60 minutes on two cores. The steps of the `.ci/run` of
-the tree committed as 2b851fd on a clean clone on 2026-12-20, pinned to two
+the tree committed as f4a2fe1 on a clean clone on 2026-12-20, pinned to two
 cores with HOME unset, are set against the plan's budget below. The whole
-run took 2138 s. Characterisation is over its line, with the encoder at
-about 550 s a corner and the flip-flop at 103 and 125 s.
+run took 3291 s. The same steps of 2b851fd took 2138 s on the machine of
+that run, and the `signoff run`, which has one short bench more here, took
+506 s here against 340 s there. Characterisation is over its line, with the
+encoder at 800 and 827 s a corner and the DCVS sum slice at 258 and 176 s,
+and the datasheet points are over theirs.
 
-| Step                                      | Budget | 2b851fd, two cores                     |
+| Step                                      | Budget | f4a2fe1, two cores                     |
 |-------------------------------------------|--------|----------------------------------------|
-| apt and pip install                       | 2 min  | 24 s                                   |
-| layout, LEF and `signoff extract`         | 2 min  | 15 s                                   |
-| characterisation, both corners            | 15 min | 1150 s                                 |
+| apt and pip install                       | 2 min  | 43 s                                   |
+| layout, LEF and `signoff extract`         | 2 min  | 21 s                                   |
+| characterisation, both corners            | 15 min | 1584 s                                 |
 | characterisation of the `_hvt` variants   | 8 min  | none built                             |
-| routed block                              | 4 min  | 113 s                                  |
-| `signoff run`, whole                      | 12 min | 340 s                                  |
-| `make compare`, energy bench, datasheets  | 4 min  | 324 s (242, 81 and 1 s)                |
-| own tests and the write margin            | 8 min  | 133 s (pytest 127 s, margin 6 s)       |
-| Booth model and Table I                   | 1 min  | 37 s                                   |
+| routed block                              | 4 min  | 132 s                                  |
+| `signoff run`, whole                      | 12 min | 506 s                                  |
+| `make compare`, energy bench, datasheets  | 4 min  | 610 s (464, 144 and 2 s)               |
+| own tests and the write margin            | 8 min  | 305 s (pytest 292 s, margin 13 s)      |
+| Booth model and Table I                   | 1 min  | 87 s                                   |
 
 ## 9. Known limits
 
