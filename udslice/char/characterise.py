@@ -234,20 +234,23 @@ class Plan:
     def window(self, run):
         """(ramp, stop, step) of a run. The step grows with the load, up to STEP_SLOW, because the long
         windows of the heavy loads cost most of the time and their output edges are slow."""
-        ramp = run.slew / (self.slew_levels[1] - self.slew_levels[0])
         begin = self.begin(run)
-        stop = begin + ramp + SETTLE[0] + SETTLE[1] * run.load * 1e12
+        stop = self.settled_by(begin, run)
         edge = LOAD_TIME * run.load * 1e12 / EDGE_POINTS
         timed = stop - begin + EDGE_AT if self.cell.history else stop
-        return ramp, stop, max(STEP, min(STEP_SLOW, edge), timed / STEPS)
+        return self.ramp(run), stop, max(STEP, min(STEP_SLOW, edge), timed / STEPS)
+
+    def ramp(self, run):
+        return run.slew / (self.slew_levels[1] - self.slew_levels[0])
+
+    def settled_by(self, start, run):
+        """End of the window of an edge that starts at start: its ramp, then the load's settling time."""
+        return start + self.ramp(run) + SETTLE[0] + SETTLE[1] * run.load * 1e12
 
     def begin(self, run):
         """Start of the timed edge. In a cell with history the edge before it gets the same window to
         settle as the timed edge, so it is over by the characteriser's own test."""
-        if not self.cell.history:
-            return EDGE_AT
-        ramp = run.slew / (self.slew_levels[1] - self.slew_levels[0])
-        return EDGE_AT + ramp + SETTLE[0] + SETTLE[1] * run.load * 1e12
+        return self.settled_by(EDGE_AT, run) if self.cell.history else EDGE_AT
 
     def levels(self, run):
         """{pin: (before, after)} as logic levels, for the run's arc and side state. A one-hot partner
