@@ -527,7 +527,7 @@ width figures are those of DR-35.
 6. Characterisation
 ===================
 
-The finding below was made on the committed Liberty.
+The findings below were made on the committed Liberty and balance benches.
 
 .. list-table::
    :header-rows: 1
@@ -544,3 +544,9 @@ The finding below was made on the committed Liberty.
        exceeded the sum slice's table by 15 % (tt) and 20 % (ss).
      - Arcs timed after each input's edge too.
      - Spec row ``csa_dcvs_sum_c_s_after_edge``.
+   * - DR-39
+     - medium
+     - Under array drive (compressor outputs; kit inv_1 data rails),
+       static CO and mux PP miss the 10 % mismatch at tt and ss.
+     - Not fixed. Datasheets and README name the ideal-ramp conditions.
+     - No bench written.

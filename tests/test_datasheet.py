@@ -96,7 +96,10 @@ def test_delays_leakage_and_balance(pages):
     # states 0.11, 0.31, 0.21 and 0.41 nW
     assert row(page, "tt")[1:4] == ["260", "110", "410"]
 
-    assert row(page, "rise/fall mismatch of CO (%)")[1:4] == ["6.25", "2.75", "at most 10"]
+    assert row(page, "rise/fall mismatch of CO (%)")[1:] == ["6.25", "2.75", "at most 10", "pass with ideal ramps"]
+    assert row(page, "rise/fall mismatch of S (%)")[-1] == "pass"
+    assert ("With every input driven by a compressor output as in the column, the CO mismatch misses the 10 % "
+            "target at tt and ss") in " ".join(page.split())
     assert row(page, "Greatest input capacitance (fF)")[1:3] == ["8.00 (B)", "7.00 (A)"]
     assert "5 transistors (2 nfet_01v8, 3 pfet_01v8_hvt)" in " ".join(page.split())
     assert row(pages["udslice_tap"], "nwell drop at 100 uA drawn midway between tap columns (mV)")[1:3] == \
@@ -183,6 +186,18 @@ def test_a_bad_input_fails_and_writes_nothing(fault, tree, tmp_path, capsys):
 def test_unchanged_copy_passes(tree, tmp_path, capsys):
     code, error = generate(tree, tmp_path / "out", capsys)
     assert code == 0, error
+
+
+def test_a_failed_balance_row_keeps_its_bare_status(tree, tmp_path, capsys):
+    def fail_co(data):
+        for item in data["checks"]["spec"]["items"]:
+            if item["name"] == "csa_static_co_mismatch":
+                item["status"] = "fail"
+    rewrite_json(fail_co)(tree / REPORT)
+    code, error = generate(tree, tmp_path / "out", capsys)
+    assert code == 0, error
+    page = (tmp_path / "out" / "udslice_csa_static_x1.rst").read_text()
+    assert row(page, "rise/fall mismatch of CO (%)")[-1] == "fail"
 
 
 # ----------------------------------------------------------------------------

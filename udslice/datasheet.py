@@ -673,7 +673,8 @@ def leakage_section(inputs, name, number_of=5):
 
 
 def balance_section(inputs, rows_wanted, loads_and_figures, labels=None, walk="every edge of the input cube",
-                    number_of=6):
+                    number_of=6, passes_only=None, note=""):
+    """passes_only names the condition under which a row's pass holds, printed after the pass only."""
     corners = list(inputs.corners)
     balance = spec_figures(inputs.sources.report, inputs.report, inputs.config_rows, rows_wanted, corners)
     bench = balance[rows_wanted[0]]["figure"].split(".")[0]
@@ -681,11 +682,17 @@ def balance_section(inputs, rows_wanted, loads_and_figures, labels=None, walk="e
     lines += paragraph(
         f"The independent bench ``benches/{bench}.sp`` walks {walk} on the ``signoff extract`` netlist, "
         f"{loads_and_figures} The rows are those of the specification.")
-    labels = labels or {}
+    labels, passes_only = labels or {}, passes_only or {}
+
+    def status(name, entry):
+        if entry["status"] == "pass" and name in passes_only:
+            return f"pass {passes_only[name]}"
+        return entry["status"]
     rows = [(f"{labels.get(name, entry['about'].split(',')[0])} ({entry['unit']})",
-             *(number(entry[corner]) for corner in corners), entry["limit"], entry["status"])
+             *(number(entry[corner]) for corner in corners), entry["limit"], status(name, entry))
             for name, entry in balance.items()]
-    return lines + table(("Figure", *corners, "Limit", "Status"), rows)
+    lines += table(("Figure", *corners, "Limit", "Status"), rows)
+    return lines + (paragraph(note) if note else [])
 
 
 def compressor_page(inputs, name):
@@ -738,9 +745,14 @@ def compressor_page(inputs, name):
 
     lines += timing_section(inputs, name, ours, outputs)
     lines += leakage_section(inputs, name)
-    lines += balance_section(inputs, ("csa_static_s_mismatch", "csa_static_co_mismatch"),
-                             "with each output loaded by one input of a second compressor and its wire. Mismatch "
-                             "is the difference of the worst rising and worst falling delay over their mean.")
+    lines += balance_section(
+        inputs, ("csa_static_s_mismatch", "csa_static_co_mismatch"),
+        "with every input an ideal 60 ps ramp (20 % to 80 %), S into input C of a second compressor with 0.21 fF "
+        "of met2 and CO into input A of another with 0.67 fF of met3. Mismatch is the difference of the worst "
+        "rising and worst falling delay over their mean.",
+        passes_only={"csa_static_co_mismatch": "with ideal ramps"},
+        note="With every input driven by a compressor output as in the column, the CO mismatch misses the 10 % "
+             "target at tt and ss, because the output inverters raise an output more slowly than they lower it.")
 
     # comparison with the kit
     kit_inputs = [KIT_PINS[pin] for pin in ours]
@@ -1165,10 +1177,16 @@ def mux_page(inputs, name):
                    rows)
 
     lines += leakage_section(inputs, name)
-    lines += balance_section(inputs, ("booth_mux6_pp_mismatch",),
-                             "with PP loaded by one compressor input and a slice height of met2. Mismatch is the "
-                             "difference of the worst rising and worst falling delay over their mean.",
-                             walk="every ordered pair of selects and two data edges under each data select")
+    lines += balance_section(
+        inputs, ("booth_mux6_pp_mismatch",),
+        "with the selects and data rails ideal 60 ps ramps (20 % to 80 %) and PP into input A of a compressor "
+        "with 0.21 fF of met2. Mismatch is the difference of the worst rising and worst falling delay over their "
+        "mean.",
+        walk="every ordered pair of selects and two data edges under each data select",
+        passes_only={"booth_mux6_pp_mismatch": "with ideal rails"},
+        note="With each data rail driven by a sky130_fd_sc_hd__inv_1, as in the routed block, the PP mismatch "
+             "misses the 10 % target at tt and ss, because PP rises through the driver's PMOS and falls through "
+             "its NMOS.")
     lines += mux_comparison(inputs, name)
 
     lines += source_section(inputs, 8, [

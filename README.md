@@ -304,8 +304,12 @@ The balance figures below come from the `make test` run on 2026-12-19 of the
 tree committed as 035af7f (the balance bench `benches/bal_csa_static.sp` on
 the `signoff extract` netlist, through the spec rows of
 `signoff/udslice.toml`). Widths are those of
-`cells/udslice_csa_static_x1/sizes.toml`. Each output is loaded with one
-input of a second compressor and its wire, as the bench states.
+`cells/udslice_csa_static_x1/sizes.toml`. Every input is an ideal 60 ps
+ramp (20 % to 80 %), S drives input C of a second compressor with 0.21 fF
+of met2 and CO drives input A of another with 0.67 fF of met3. With every
+input driven by a compressor output as in the column, the CO mismatch
+misses the 10 % target at tt and ss, because the output inverters raise an
+output more slowly than they lower it.
 
 | Figure           | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) |
 |------------------|-------------------|--------------------|
@@ -382,8 +386,12 @@ The Booth figures below come from the `.ci/run` of the tree committed as
 b90d151 on a clean clone on 2026-12-20 (two cores, HOME unset). The balance
 bench `benches/bal_booth_mux6.sp` walks every ordered pair of selects and
 two data edges under each data select on the `signoff extract` netlist, with
-PP loaded by one compressor input and its wire. Both corners meet the 10 %
-target.
+the selects and data rails ideal 60 ps ramps (20 % to 80 %) and PP into
+input A of a compressor with 0.21 fF of met2. With these ideal rails both
+corners meet the 10 % target. With each data rail driven by a
+sky130_fd_sc_hd__inv_1, as in the routed block, the PP mismatch misses the
+10 % target at tt and ss, because PP rises through the driver's PMOS and
+falls through its NMOS.
 
 | Figure       | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) |
 |--------------|-------------------|--------------------|
@@ -491,7 +499,8 @@ and the datasheet points are over theirs.
 
 - The Booth mux's data pins see PP's load through every open gate, which
   the Liberty's pin capacitance does not hold, so a timing tool is
-  optimistic for a weak driver of a data rail that feeds many rows
+  optimistic for every real driver of a data rail, the routed block's kit
+  inv_1 included, because the mux is characterised with ideal rails
   (finding DR-19). Its data path energy is drawn from the data rails and
   is not in its supply figures (DR-20).
 - The X1 encoder is characterised to 30 fF per select. A select line of a
