@@ -109,15 +109,20 @@ ss      2489  243    6942
 
 The independent bench ``benches/bal_booth_mux6.sp`` walks every ordered pair
 of selects and two data edges under each data select on the ``signoff
-extract`` netlist, with PP loaded by one compressor input and a slice height
-of met2. Mismatch is the difference of the worst rising and worst falling
-delay over their mean. The rows are those of the specification.
+extract`` netlist, with the selects and data rails ideal 60 ps ramps (20 % to
+80 %) and PP into input A of a compressor with 0.21 fF of met2. Mismatch is
+the difference of the worst rising and worst falling delay over their mean.
+The rows are those of the specification.
 
-======================================================  ====  =====  ==========  ======
+======================================================  ====  =====  ==========  =====================
 Figure                                                  tt    ss     Limit       Status
-======================================================  ====  =====  ==========  ======
-rise/fall mismatch of PP over every selected input (%)  5.00  0.167  at most 10  pass
-======================================================  ====  =====  ==========  ======
+======================================================  ====  =====  ==========  =====================
+rise/fall mismatch of PP over every selected input (%)  5.00  0.167  at most 10  pass with ideal rails
+======================================================  ====  =====  ==========  =====================
+
+With each data rail driven by a sky130_fd_sc_hd__inv_1, as in the routed
+block, the PP mismatch misses the 10 % target at tt and ss, because PP rises
+through the driver's PMOS and falls through its NMOS.
 
 7. Comparison with sky130_fd_sc_hd__mux2_1 and a two-level mux2_1 tree
 ======================================================================
@@ -171,4 +176,4 @@ The figures come from the runs and files below.
   ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit b90d151.
+The page was written by ``python -m udslice.datasheet`` from commit 81bb1e8.

@@ -85,17 +85,22 @@ ss      1568  417    3609
 ==========
 
 The independent bench ``benches/bal_csa_static.sp`` walks every edge of the
-input cube on the ``signoff extract`` netlist, with each output loaded by one
-input of a second compressor and its wire. Mismatch is the difference of the
-worst rising and worst falling delay over their mean. The rows are those of
-the specification.
+input cube on the ``signoff extract`` netlist, with every input an ideal 60 ps
+ramp (20 % to 80 %), S into input C of a second compressor with 0.21 fF of
+met2 and CO into input A of another with 0.67 fF of met3. Mismatch is the
+difference of the worst rising and worst falling delay over their mean. The
+rows are those of the specification.
 
-============================  ====  ====  ==========  ======
+============================  ====  ====  ==========  =====================
 Figure                        tt    ss    Limit       Status
-============================  ====  ====  ==========  ======
+============================  ====  ====  ==========  =====================
 rise/fall mismatch of S (%)   3.24  5.03  at most 10  pass
-rise/fall mismatch of CO (%)  5.46  3.03  at most 10  pass
-============================  ====  ====  ==========  ======
+rise/fall mismatch of CO (%)  5.46  3.03  at most 10  pass with ideal ramps
+============================  ====  ====  ==========  =====================
+
+With every input driven by a compressor output as in the column, the CO
+mismatch misses the 10 % target at tt and ss, because the output inverters
+raise an output more slowly than they lower it.
 
 7. Comparison with sky130_fd_sc_hd__fa_1
 ========================================
@@ -146,4 +151,4 @@ The figures come from the runs and files below.
   ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit b90d151.
+The page was written by ``python -m udslice.datasheet`` from commit 81bb1e8.
