@@ -15,7 +15,7 @@ TT_LIB    := udslice_tt_025C_1v80.lib
 # Every step prints its wall time, so that CI's log shows where the time goes.
 timed = echo '$(2)'; SECONDS=0; $(2); status=$$?; echo "[step] $(1): $$SECONDS s"; exit $$status
 
-.PHONY: all gds cdl lef extract lib verilog compare views signoff datasheets docs pytest table1 booth margin wpff_energy \
+.PHONY: all gds cdl lef extract lib verilog compare views signoff implant datasheets docs pytest table1 booth margin wpff_energy \
         test pending clean
 
 all: signoff
@@ -120,6 +120,12 @@ wpff_energy: extract
 signoff: verilog block
 	@$(call timed,signoff,$(SIGNOFF) run $(CONFIG))
 
+# nsd.5a and psd.5a, which signoff's drc does not report, on every drawn
+# cell, signoff's abutment rows and the routed block
+implant: signoff
+	@$(call timed,implant,$(PYTHON) -m udslice.implant build/gds/*.gds build/signoff/udslice/abutment/placed.gds \
+	    $(BLOCK_FINAL)/6_final.gds)
+
 datasheets: compare wpff_energy margin
 	@$(call timed,datasheets,$(PYTHON) -m udslice.datasheet --out build/datasheets)
 
@@ -134,7 +140,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: signoff datasheets pytest booth table1 margin
+test: signoff implant datasheets pytest booth table1 margin
 	@$(MAKE) --no-print-directory pending
 
 clean:

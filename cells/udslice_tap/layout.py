@@ -11,7 +11,7 @@ NAME = "udslice_tap"
 PINS = "VDD:inout,VSS:inout"
 SITES = 2
 
-PTAP = (0.28, 0.78)             # y, in psdm
+PTAP_Y1 = 0.78                  # top of the ptap, in psdm
 NTAP = (1.545, 2.325)           # y, in nsdm inside the nwell
 TAP_X = (0.21, 0.71)
 PSDM = (0.19, 0.975)
@@ -41,7 +41,8 @@ def draw(sizes):
     parts.hvtp_full(drawing)
 
     # taps and their contacts
-    for (y0, y1), rail_y in ((PTAP, 0.0), (NTAP, height)):
+    ptap = (PSDM[0] + parts.rule("psd.5a"), PTAP_Y1)
+    for (y0, y1), rail_y in ((ptap, 0.0), (NTAP, height)):
         drawing.rect("tap", TAP_X[0], y0, TAP_X[1], y1)
         y = y0 + 0.06 + half
         top = y

@@ -49,6 +49,7 @@ The steps can also be run one at a time. The ones that take time print it.
 | `make verilog`    | writes the Verilog models from the tt Liberty into `build/verilog/`   |
 | `make compare`    | measures our cells, fa_1, mux2_1, a mux2_1 tree and dfxtp_1 at the datasheet points |
 | `make block`      | places and routes the block of `block/` with OpenROAD                 |
+| `make implant`    | nsdm and psdm enclosure of diffusion and tap (nsd.5a, psd.5a)         |
 | `make booth`      | counts the partial-product bits and checks the Booth model's products |
 | `make table1`     | simulates the extracted encoder and mux against Table I at tt and ss  |
 | `make margin`     | write margin of the flip-flop's storage nodes at ss and fs            |
@@ -63,6 +64,12 @@ The steps can also be run one at a time. The ones that take time print it.
 signed off only when `signoff run signoff/udslice.toml` ends with the line
 `SIGNOFF PASS`. A last line `SIGNOFF OPEN` means that open items remain.
 They are listed in `signoff/pending`, which `make test` prints.
+
+Signoff's drc check does not report the kit's rules nsd.5a and psd.5a, which
+ask for 0.125 um of nsdm or psdm around every diffusion and tap. `make test`
+therefore runs `make implant`, which checks them with KLayout on every drawn
+cell, on the rows of signoff's abutment check and on the routed block, and
+fails on any violation.
 
 ## 4. Cells
 
