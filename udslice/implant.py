@@ -24,7 +24,7 @@ class ImplantError(ValueError):
 # ----------------------------------------------------------------------------
 
 def violations(gds):
-    """Every diffusion or tap edge closer to its implant's edge than the rule, by rule name.
+    """Diffusion and tap that their nsdm or psdm encloses by less than its rule.
 
     Each entry is (rule, x, y, text), the point being the middle of the marker in um."""
     table = frame()

@@ -32,7 +32,7 @@ VSS  supply     ground rail, tied to the substrate  n/a
 
 The cell is 2 unithd sites wide and one row tall, 0.92 by 2.72 um (2.50 um2).
 The layout was drawn by gdstk, for the reason that the draw step recorded:
-"PDKMaster could not draw it: tap rectangle (0.21, 0.28, 0.71, 0.78): the kit
+"PDKMaster could not draw it: tap rectangle (0.21, 0.315, 0.71, 0.78): the kit
 writes tap as difftap on 65/20, rules/frame.toml has 65/44".
 
 4. Well tie bench
@@ -63,4 +63,4 @@ The figures come from the runs and files below.
 - Size: ``make lef``, ``lef/udslice_tap.lef``.
 - Layout backend: ``make gds``, ``build/report/layout_paths.csv``.
 
-The page was written by ``python -m udslice.datasheet`` from commit b90d151.
+The page was written by ``python -m udslice.datasheet`` from commit 54c033c.
